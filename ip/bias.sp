@@ -14,12 +14,15 @@ xmn1 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * PMOS diode: PB for the PMOS mirrors (1 uA per W=4 L=4 unit)
 xmp0 PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bleed: 25 uA from VOUT keeps the native follower biased at no load (follower pole about 0.9 mS / C_L);
-* 25 units' width in one device, L = 4 like the reference so that the ratio holds over corners
-xmbl VOUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* BIAS_OK: a 2 uA copy (2 units) pulls OKN low against a 0.5 uA long-channel pull-up; with no bias current
+* W = 36 (18 units by width) gives 25 uA with its drain at VOUT = 1.0 V (the reference diode sits at 0.68 V;
+* channel-length modulation adds the rest); L = 4 like the reference so that the ratio holds over corners
+xmbl VOUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* BIAS_OK: a 2 uA copy (2 units) pulls OKN low against a 0.5 uA long-channel pull-up (two W=0.42 L=10 in
+* series: one L=20 device falls in a model bin that ngspice rejects at ss, -40 C); with no bias current
 * OKN sits at VIN and BIAS_OK is low, holding the loop (see ea_cs)
 xmok OKN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpu OKN VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpu1 PUM VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpu2 OKN VSS PUM VIN sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: small, its crossing current only flows while OKN moves
 xmi1n BIAS_OK OKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p BIAS_OK OKN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

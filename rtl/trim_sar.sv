@@ -1,0 +1,178 @@
+// trim_sar: start-up offset trim of the kalm-rail comparator by a 5-bit
+// successive-approximation search. VIN domain, for sky130_fd_sc_hd.
+//
+// Ports
+//   CLK       start-up clock (1 MHz nominal)
+//   RST_N     active-low asynchronous power-on reset
+//   COMP      comparator decision, asynchronous to CLK: 1 = the comparator's
+//             input (on the threshold tap during calibration) is BELOW its
+//             trip point, i.e. the trip point is too high
+//   TRIM      trim code; a higher code raises the trip point
+//   CAL_EN    1 while calibrating: the comparator input sits on the threshold tap
+//   BOOST_EN  enables the boost path once the trim is final
+//   CAL_DONE  1 once the trim is final; TRIM then holds until the next reset
+//   COMP_TOGGLED  1 if the synchronised COMP changed value during the search;
+//             0 after a search that saw a constant COMP (stuck comparator or an
+//             offset beyond the trim range). Status only, may be left open.
+//
+// Sequence, counting rising CLK edges after RST_N rises (default parameters):
+//   reset      TRIM = 10000, CAL_EN = 1, BOOST_EN = 0, CAL_DONE = 0
+//   edges 1-16 wait (WAIT_START cycles) for the analog blocks to settle
+//   per bit b = 4 down to 0, a slot of WAIT_BIT + 2 edges:
+//     set      TRIM[b] = 1 (bit 4 is already set by the reset)
+//     hold     WAIT_BIT edges: the comparator settles and its decision crosses
+//              the two-flop synchroniser
+//     decide   TRIM[b] kept if COMP = 0, cleared if COMP = 1
+//   bit 4: set 17, decide 20; bit 3: 21/24; bit 2: 25/28; bit 1: 29/32;
+//   bit 0: set 33, decide 36, and CAL_EN falls on the same edge
+//   edge 38    (WAIT_BOOST edges later) BOOST_EN = 1 and CAL_DONE = 1
+// About 36 us from reset release to the end of calibration at 1 MHz.
+//
+// The decision at the decide edge reads the synchroniser's second flop, which
+// holds COMP as sampled two edges earlier: the first hold edge, one full clock
+// period after TRIM[b] changed. With WAIT_BIT = 2 the comparator has one period
+// to settle, and the sample has one more period to resolve metastability.
+
+module trim_sar #(
+    parameter int WAIT_START = 16,  // cycles from reset release to bit 4's set, >= 1
+    parameter int WAIT_BIT   = 2,   // hold cycles between a set and its decide, >= 2
+                                    // (the synchroniser's latency, see above)
+    parameter int WAIT_BOOST = 2    // cycles from CAL_EN falling to BOOST_EN, >= 1
+) (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       COMP,
+    output logic [4:0] TRIM,
+    output logic       CAL_EN,
+    output logic       BOOST_EN,
+    output logic       CAL_DONE,
+    output logic       COMP_TOGGLED
+);
+
+  // One counter serves the three waits, wide enough for the longest.
+  localparam int WMAX = (WAIT_START > WAIT_BIT)
+                      ? ((WAIT_START > WAIT_BOOST) ? WAIT_START : WAIT_BOOST)
+                      : ((WAIT_BIT > WAIT_BOOST) ? WAIT_BIT : WAIT_BOOST);
+  localparam int CW = $clog2(WMAX + 1);
+
+  typedef enum logic [2:0] {
+    S_WAIT   = 3'd0,  // start-up wait
+    S_SET    = 3'd1,  // set the bit under test
+    S_HOLD   = 3'd2,  // let the comparator and the synchroniser settle
+    S_DECIDE = 3'd3,  // keep or clear the bit under test
+    S_BOOST  = 3'd4,  // CAL_EN is low, wait before BOOST_EN
+    S_DONE   = 3'd5   // trim final, hold until reset
+  } state_t;
+
+  state_t          state, state_nx;
+  logic [CW-1:0]   cnt, cnt_nx;
+  logic [2:0]      bit_sel, bit_sel_nx;   // bit under test, 4 down to 0
+  logic [4:0]      trim_nx;
+  logic            cal_en_nx, boost_en_nx, cal_done_nx, toggled_nx;
+  logic            comp_m, comp_s, comp_p; // synchroniser flops, previous sample
+
+  // Two-flop synchroniser: COMP comes from the analog comparator, not from CLK.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      comp_m <= 1'b0;
+      comp_s <= 1'b0;
+      comp_p <= 1'b0;
+    end else begin
+      comp_m <= COMP;
+      comp_s <= comp_m;
+      comp_p <= comp_s;
+    end
+  end
+
+  // Next-state logic.
+  always_comb begin
+    state_nx    = state;
+    cnt_nx      = cnt;
+    bit_sel_nx  = bit_sel;
+    trim_nx     = TRIM;
+    cal_en_nx   = CAL_EN;
+    boost_en_nx = BOOST_EN;
+    cal_done_nx = CAL_DONE;
+    toggled_nx  = COMP_TOGGLED;
+
+    case (state)
+      S_WAIT: begin
+        if (cnt == CW'(WAIT_START - 1)) begin
+          cnt_nx   = '0;
+          state_nx = S_SET;
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+
+      S_SET: begin
+        trim_nx[bit_sel] = 1'b1;
+        state_nx         = S_HOLD;
+      end
+
+      S_HOLD: begin
+        if (cnt == CW'(WAIT_BIT - 1)) begin
+          cnt_nx   = '0;
+          state_nx = S_DECIDE;
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+
+      S_DECIDE: begin
+        // COMP = 1: trip point too high, the bit comes off; COMP = 0: it stays.
+        trim_nx[bit_sel] = ~comp_s;
+        if (bit_sel == 3'd0) begin
+          cal_en_nx = 1'b0;
+          state_nx  = S_BOOST;
+        end else begin
+          bit_sel_nx = bit_sel - 1'b1;
+          state_nx   = S_SET;
+        end
+      end
+
+      S_BOOST: begin
+        if (cnt == CW'(WAIT_BOOST - 1)) begin
+          cnt_nx      = '0;
+          boost_en_nx = 1'b1;
+          cal_done_nx = 1'b1;
+          state_nx    = S_DONE;
+        end else begin
+          cnt_nx = cnt + 1'b1;
+        end
+      end
+
+      S_DONE: ;
+
+      default: state_nx = S_DONE;  // unused encodings: stop, outputs hold
+    endcase
+
+    // The search runs from the first set to the last decide; a change of the
+    // synchronised COMP seen in that window marks a search that found an edge.
+    if ((state == S_SET || state == S_HOLD || state == S_DECIDE) && (comp_s != comp_p))
+      toggled_nx = 1'b1;
+  end
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      state        <= S_WAIT;
+      cnt          <= '0;
+      bit_sel      <= 3'd4;
+      TRIM         <= 5'b10000;
+      CAL_EN       <= 1'b1;
+      BOOST_EN     <= 1'b0;
+      CAL_DONE     <= 1'b0;
+      COMP_TOGGLED <= 1'b0;
+    end else begin
+      state        <= state_nx;
+      cnt          <= cnt_nx;
+      bit_sel      <= bit_sel_nx;
+      TRIM         <= trim_nx;
+      CAL_EN       <= cal_en_nx;
+      BOOST_EN     <= boost_en_nx;
+      CAL_DONE     <= cal_done_nx;
+      COMP_TOGGLED <= toggled_nx;
+    end
+  end
+
+endmodule

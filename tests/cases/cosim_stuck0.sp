@@ -1,0 +1,10 @@
+* cosim_stuck0: the trim logic in d_cosim with COMP stuck at 0 (the comparator always says
+* its trip point is not too high). Every bit is kept: the search must end on 11111, with no
+* COMP edge, which is the pattern the benches flag (a search pinned at the top of the range).
+* The common deck's COMP inverter has its input tied to VIN.
+
+.include cosim_common.sp
+
+vstuck compin vin 0
+
+.end
