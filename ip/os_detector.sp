@@ -16,12 +16,12 @@
 *   At idle and for small signals xmpd is off, so no standing current enters CCN (a standing current there
 *   would be an offset of I / gm_ota at the output).
 .subckt os_detector VIN VSS VOUT GATE CCN PB
-xc2 VOUT D sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xmbd D PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xmd D D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 VOUT D sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xmbd D PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd D D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg GATE D VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmc P D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp0 P PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmc P D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp0 P PB VIN VIN sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmpd P P VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpc CCN P VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpc CCN P VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends os_detector
