@@ -144,7 +144,14 @@ module trim_sar #(
 
       S_DONE: ;
 
-      default: state_nx = S_DONE;  // unused encodings: stop, outputs hold
+      // Unused encodings (an upset state register): end the calibration with the code
+      // as it stands rather than leave the comparator on the threshold tap.
+      default: begin
+        cal_en_nx   = 1'b0;
+        boost_en_nx = 1'b1;
+        cal_done_nx = 1'b1;
+        state_nx    = S_DONE;
+      end
     endcase
 
     // The search runs from the first set to the last decide; a change of the

@@ -10,14 +10,17 @@
 *   simulation binary", its outputs stay low and the transient runs to the end, so
 *   every bench checks that CAL_EN is high during reset (it is low if the logic is dead).
 * - ngspice does expand an environment variable at the start of an .include or .lib path,
-*   as in ".include $ROOT/benches/inc/trim_logic.sp" (not one in the middle of a path). It
-*   resolves a relative .include path from the directory of the file that holds it.
+*   as in ".include $ROOT/benches/inc/trim_logic.sp" (not one in the middle of a path).
+*   A relative .include path is tried first from the working directory, then from the
+*   directory of the file that holds the .include.
 * So mk/cosim.mk writes the model card next to the library, build/cosim/trim_sar_cosim.mod,
 * with the .so's absolute path in it, and this file includes the card by a path relative
-* to itself. That resolves from any working directory, with or without $ROOT. A bench
-* that runs away from the project includes this file as $ROOT/benches/inc/trim_logic.sp,
-* with ROOT in the environment (or written in by the sign-off tool). Before the build,
-* the card is missing and ngspice stops with "Could not find include file" and exit 1.
+* to itself. That resolves from any working directory, with or without $ROOT; the one
+* trap is the working-directory-first lookup: a run from a directory whose ../../build/cosim
+* holds another clone's card would take that clone's library. A bench that runs away from
+* the project includes this file as $ROOT/benches/inc/trim_logic.sp, with ROOT in the
+* environment (or written in by the sign-off tool). Before the build the card is missing,
+* and ngspice stops with "Could not find include file" and exit code 1.
 *
 * Port order of the d_cosim instance: the first bit of each list is the MSB of the
 * wrapper's vector (rtl/trim_sar_cosim.sv): din = {COMP, RST_N, CLK} and

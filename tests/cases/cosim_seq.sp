@@ -6,6 +6,11 @@
 * COMP = NOT X. A logic that decided on COMP sampled before the bit under test settled
 * would end on another code.
 
+.control
+* runs before the common deck's .control, which sets it again before its transient
+set num_threads=1
+.endc
+
 .include cosim_common.sp
 
 * pull-down: T4 in series with (T3 parallel with the stack T2-T1-T0); minimum nfets,

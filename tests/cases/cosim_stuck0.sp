@@ -3,6 +3,11 @@
 * COMP edge, which is the pattern the benches flag (a search pinned at the top of the range).
 * The common deck's COMP inverter has its input tied to VIN.
 
+.control
+* runs before the common deck's .control, which sets it again before its transient
+set num_threads=1
+.endc
+
 .include cosim_common.sp
 
 vstuck compin vin 0
