@@ -3,8 +3,9 @@
 *   NB: gate of an nfet_01v8 W=2 L=4 unit that carries 1 uA (source at VSS).
 *   PB: gate of a pfet_01v8 W=4 L=4 unit that carries 1 uA (source at VIN).
 *   Other blocks mirror these units; a current of k uA is a device of k times the unit width, same L.
-* Units sized at L = 4 um so that the mirrors' 1 uA sits in moderate inversion (gm/ID about 17 at tt in the
-* tables of tools/gmid.py) and the mirror area (8 um2) keeps current mismatch near 2% sigma.
+* Units sized at L = 4 um so that the mirrors' 1 uA sits in moderate inversion (tables of tools/gmid.py at
+* tt: nfet W=2 at 0.5 uA/um gm/ID about 14, pfet W=4 at 0.25 uA/um about 10.5, where a mirror's current
+* follows its gate least steeply) and the mirror area (8 to 16 um2) keeps current mismatch near 2% sigma.
 * Drain/source areas: W x 0.29 um diffusion, perimeter 2(W + 0.29) um, on every device.
 .subckt bias VIN VSS IBIAS VOUT NB PB BIAS_OK
 * reference diode: 1 uA from the bench sets NB

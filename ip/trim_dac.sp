@@ -6,7 +6,8 @@
 * times a poly resistor (tc1 +0.5e-3/K, about 7% over -40..105 C), not a current over gm (which would move
 * by 378/233 in weak inversion).
 *   A higher code moves current from IA to IB and raises the comparator's trip point.
-*   I_lsb = 1 uA / 20 = 50 nA; IA + IB = 32 I_lsb = 1.6 uA at every code (spec: at most 2 uA); a fixed
+*   I_lsb = 1 uA / 20 (about 41 nA, see below); IA + IB = 32 I_lsb = 1.3 uA at every code (spec: at
+*   most 2 uA); a fixed
 *   LSB sink on IA makes IA = IB at code 16 (IB - IA = 2 (code - 16) I_lsb, codes 0..31: -32..+30 I_lsb).
 * Sinks: series stacks of the NB unit (nfet_01v8 W=2 L=4, 1 uA at NB), never a narrower or shorter device:
 *   k units in series carry 1/k uA and a width of k units carries k uA at the same L, so every ratio to
@@ -15,8 +16,11 @@
 *   exp(dVth / n Ut), which moves with temperature. Each bit's stack has 40 to 160 um2 of gate: the
 *   MSB against the other bits is within about 0.2 LSB (sigma), ample for a monotonic-enough search.
 *   bit0: 20 in series, 50 nA; bit1: 10 in series, 100 nA; bit2: 5 in series, 200 nA;
-*   bit3: 5 in series of W=4 (2 units wide), 400 nA; bit4: 5 in series of W=8 (4 units wide), 800 nA;
-*   fixed 50 nA: 20 in series, always on IA.
+*   bit3: 2 parallel stacks of 5, 400 nA; bit4: 4 parallel stacks of 5, 800 nA; fixed 50 nA: 20 in series,
+*   always on IA. (Wider devices, W=4 and W=8 for bits 3 and 4, gave 1.11 and 1.18 times the current per
+*   unit width at tt: narrow-width effect between W=2 and W=8; all devices are now W=2.)
+*   A stack of k gives about 0.88/k of the unit at tt (the stack is not quite one device of k L), the same
+*   for every k, so the bits keep their binary ratio; I_lsb is about 41 nA at tt.
 * Steering switches nfet_01v8 W=0.5 L=0.5: the sink's top sits about 0.3 V below IA/IB, which sit near
 *   0.35-0.5 V; Vgs of the on switch is VIN minus that, far above threshold, and its drop is negligible at
 *   these currents. The off switch has Vgs near -0.35 V, so it leaks pA even at ff, 105 C. L = 0.5 keeps the
@@ -50,21 +54,41 @@ xmi0an T0B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmi0ap T0B TRIM0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmi0bn T0P T0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi0bp T0P T0B VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bit 4: 800 nA, 5 devices W=8 L=4 in series from the top node C4 down to VSS
-xms4_0 C4 NB C4_1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms4_1 C4_1 NB C4_2 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms4_2 C4_2 NB C4_3 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms4_3 C4_3 NB C4_4 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms4_4 C4_4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bit 4: 800 nA, 4 parallel stacks of 5 devices W=2 L=4 from the top node C4 down to VSS
+xms4_00 C4 NB C4_01 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_01 C4_01 NB C4_02 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_02 C4_02 NB C4_03 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_03 C4_03 NB C4_04 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_04 C4_04 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_10 C4 NB C4_11 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_11 C4_11 NB C4_12 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_12 C4_12 NB C4_13 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_13 C4_13 NB C4_14 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_14 C4_14 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_20 C4 NB C4_21 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_21 C4_21 NB C4_22 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_22 C4_22 NB C4_23 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_23 C4_23 NB C4_24 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_24 C4_24 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_30 C4 NB C4_31 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_31 C4_31 NB C4_32 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_32 C4_32 NB C4_33 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_33 C4_33 NB C4_34 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4_34 C4_34 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 4 steering: to IB when TRIM4 = 1, to IA when 0
 xmw4b IB T4P C4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmw4a IA T4B C4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bit 3: 400 nA, 5 devices W=4 L=4 in series from the top node C3 down to VSS
-xms3_0 C3 NB C3_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3_1 C3_1 NB C3_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3_2 C3_2 NB C3_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3_3 C3_3 NB C3_4 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3_4 C3_4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 3: 400 nA, 2 parallel stacks of 5 devices W=2 L=4 from the top node C3 down to VSS
+xms3_00 C3 NB C3_01 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_01 C3_01 NB C3_02 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_02 C3_02 NB C3_03 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_03 C3_03 NB C3_04 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_04 C3_04 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_10 C3 NB C3_11 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_11 C3_11 NB C3_12 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_12 C3_12 NB C3_13 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_13 C3_13 NB C3_14 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3_14 C3_14 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 3 steering: to IB when TRIM3 = 1, to IA when 0
 xmw3b IB T3P C3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmw3a IA T3B C3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,0 +1,46 @@
+# kalm-rail: make runs the whole circuit at typical and prints its figures; make test is CI.
+ROOT := $(CURDIR)
+PYTHON ?= python3
+export ROOT
+
+include mk/cosim.mk
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all typical test pytest signoff gmid pass_array
+
+all: typical
+
+# the whole regulator with its trim logic at tt: start-up, calibration, then the load steps
+typical: cosim
+	mkdir -p build/typical
+	cd build/typical && ngspice -b $(ROOT)/benches/startup.sp > startup.log 2>&1 \
+	    || { cat startup.log; exit 1; }
+	cd build/typical && ngspice -b $(ROOT)/benches/load_step.sp > load_step.log 2>&1 \
+	    || { cat load_step.log; exit 1; }
+	@echo "startup (schematic, tt, 1.80 V, 27 C, no load, 100 pF):"
+	@grep -E '^[a-z_0-9]+ = ' build/typical/startup.log | sed 's/^/  /'
+	@echo "load_step (schematic, tt, 1.80 V, 27 C, 100 pF):"
+	@grep -E '^[a-z_0-9]+ = ' build/typical/load_step.log | sed 's/^/  /'
+
+# gm/ID tables of the kit devices at the three corners (build/gmid/)
+gmid:
+	$(PYTHON) tools/gmid.py --summary
+
+# the pass array's netlist is typed out by a script
+pass_array:
+	$(PYTHON) tools/gen_pass_array.py > ip/pass_array.sp
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for c in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$c || exit 1; \
+	    echo "signoff run $$c: wall time $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: pytest signoff
+	@echo "--- signoff/pending ---"
+	@cat signoff/pending

@@ -1,0 +1,144 @@
+load_step: kalm-rail 0 -> 10 -> 0 mA load steps with 100 ns edges, in the calibrated state
+* Plain ngspice deck. The whole regulator and its trim logic in d_cosim (benches/inc/trim_logic.sp): supply,
+* reference and bias on from the start, RST_N released at 1 us, calibration done near 38 us; then the load
+* steps 0 -> 10 mA at 50 us and 10 -> 0 mA at 70 us, each edge 100 ns, into {cload}.
+* Figures (row 2), each from the output settled just before the edge (the mean over the last 0.5 us):
+*   undershoot_mv, overshoot_mv: the worst of both edges, recovery included (everything up to the next
+*   edge or the end of the run);
+*   boost_late_ns: for each edge, from the output's FIRST entry into 1.000 V +-1% after the edge has ended,
+*   all the time the boost conducts (its current above 1% of the run's peak, and above 1 uA) until the
+*   next edge, summed over both edges; an edge after which the output never enters the band prints no
+*   figure. A boost that chatters after the output has recovered counts in full.
+* Also: boost_firings_up / _dn (rising edges of the boost's conduction from the edge to the next edge),
+* boost_charge_up_pc / _dn_pc, gate_1us_up_v / _dn_v (the pass gate 1 us after each edge ends), and
+* entry_up_ns / entry_dn_ns (time from the end of the edge to the first entry into the band).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/pass_array.sp
+.include ../ip/ea_ota.sp
+.include ../ip/ea_cs.sp
+.include ../ip/os_detector.sp
+.include ../ip/boost.sp
+.include ../ip/ref_divider.sp
+.include ../ip/comparator.sp
+.include ../ip/trim_dac.sp
+.include ../ip/kalm_rail.sp
+.include $ROOT/benches/inc/trim_logic.sp
+.param vdd=1.8 cload=100p
+vsup vs 0 {vdd}
+rsup vs VIN 0.5
+vref vr 0 1.0
+rref vr VREF 1k
+ibias VIN IBIAS 1u
+ribias VIN IBIAS 10meg
+vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk ck CLK 1k
+vrst rs 0 pwl(0 0 1u 0 1.002u {vdd})
+rrst rs RST_N 1k
+xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
+xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
+cl VOUT 0 {cload}
+iload VOUT 0 pwl(0 0 50u 0 50.1u 10m 70u 10m 70.1u 0)
+xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
+ircal 0 rc 100u
+.control
+set num_threads=1
+save v(vout) v(vin) v(cal_en) v(cal_done) v(xdut.gate) v(xdut.xbst.bs) v(rc)
+tran 2n 90u 0 2n
+meas tran calen_rst find v(cal_en) at=0.9u
+meas tran vin_ss find v(vin) at=0.9u
+let half = 0.5*vin_ss
+if calen_rst < half
+  echo "error: the trim logic is not running (CAL_EN low in reset): no d_cosim library?"
+  quit 2
+end
+meas tran tcal when v(cal_done)=half rise=1
+if tcal gt 49u
+  echo "error: calibration not done before the first load edge"
+  quit 2
+end
+let rsense = v(rc)/100u
+let ib = (v(vin) - v(xdut.xbst.bs))/rsense
+meas tran ibpk max ib from=40u to=90u
+let thr = 0.01*ibpk
+if thr < 1u
+  let thr = 1u
+end
+let on = ib gt thr
+* before each edge
+meas tran v0u avg v(vout) from=49.5u to=50u
+meas tran v0d avg v(vout) from=69.5u to=70u
+* edge up: 50 us .. 70 us; edge down: 70 us .. 90 us
+meas tran vminu min v(vout) from=50u to=70u
+meas tran vmaxu max v(vout) from=50u to=70u
+meas tran vmind min v(vout) from=70u to=90u
+meas tran vmaxd max v(vout) from=70u to=90u
+let us_u = v0u - vminu
+let us_d = v0d - vmind
+let os_u = vmaxu - v0u
+let os_d = vmaxd - v0d
+let undershoot_mv = 1000*max(us_u, us_d)
+let overshoot_mv = 1000*max(os_u, os_d)
+* first entry into 1.000 V +-1% after each edge has ended
+let e = abs(v(vout) - 1.0) - 0.01
+meas tran eu0 find e at=50.1u
+meas tran ed0 find e at=70.1u
+let late_ok = 1
+if eu0 le 0
+  let tinu = 50.1u
+else
+  meas tran tinu when e=0 fall=1 from=50.1u
+  if tinu gt 69.99u
+    let late_ok = 0
+  end
+end
+if ed0 le 0
+  let tind = 70.1u
+else
+  meas tran tind when e=0 fall=1 from=70.1u
+  if tind gt 89.99u
+    let late_ok = 0
+  end
+end
+meas tran lateu integ on from=tinu to=70u
+meas tran lated integ on from=tind to=90u
+* firings: rising edges of the conduction flag within each window
+let n = length(on)
+let tt1 = time[1,n-1]
+let ups = (on[1,n-1] - on[0,n-2]) gt 0.5
+let wu = (tt1 ge 50u) * (tt1 lt 70u)
+let wd = (tt1 ge 70u) * (tt1 lt 90u)
+let upw = ups*wu
+let fu = mean(upw)*length(upw)
+let dnw = ups*wd
+let fd = mean(dnw)*length(dnw)
+meas tran qu integ ib from=50u to=70u
+meas tran qd integ ib from=70u to=90u
+meas tran g1u find v(xdut.gate) at=51.1u
+meas tran g1d find v(xdut.gate) at=71.1u
+let boost_firings_up = fu
+let boost_firings_dn = fd
+let boost_charge_up_pc = qu*1e12
+let boost_charge_dn_pc = qd*1e12
+let gate_1us_up_v = g1u
+let gate_1us_dn_v = g1d
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+if late_ok
+  let boost_late_ns = (lateu + lated)*1e9
+  let entry_up_ns = (tinu - 50.1u)*1e9
+  let entry_dn_ns = (tind - 70.1u)*1e9
+  echo "boost_late_ns = $&boost_late_ns"
+  echo "entry_up_ns = $&entry_up_ns"
+  echo "entry_dn_ns = $&entry_dn_ns"
+else
+  echo "note: the output did not enter 1.000 V +-1% after an edge: no boost_late_ns"
+end
+echo "boost_firings_up = $&boost_firings_up"
+echo "boost_firings_dn = $&boost_firings_dn"
+echo "boost_charge_up_pc = $&boost_charge_up_pc"
+echo "boost_charge_dn_pc = $&boost_charge_dn_pc"
+echo "gate_1us_up_v = $&gate_1us_up_v"
+echo "gate_1us_dn_v = $&gate_1us_dn_v"
+.endc
+.end

@@ -1,0 +1,118 @@
+loop_ac: kalm-rail loop gain, broken in the sense line (Tian's two-injection method)
+* Plain ngspice deck. The whole regulator in the operating state (TRIM = 10000, CAL_EN = 0, BOOST_EN = 1 as
+* logic levels), {iload}, {cload}. The loop is broken in the sense line VSNS, which alone feeds the error
+* amplifier, the overshoot detector and the comparator, so every return path from VOUT is open at once:
+* the main loop through ea_ota and ea_cs, and the detector's own path through C2 and its gate mirror.
+* Tian's method: a voltage injection (run 1) and a current injection (run 2) at the break; the loop gain
+* T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), with V the voltage at the injection node and I the
+* current through the probe source.
+* Figures: pm_deg, the smallest phase margin over every unity-gain crossing of |T| (row 3); ugf_hz, the
+* frequency of that crossing; crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
+* phase crosses -180 degrees with |T| below 1 (printed only when it does).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/pass_array.sp
+.include ../ip/ea_ota.sp
+.include ../ip/ea_cs.sp
+.include ../ip/os_detector.sp
+.include ../ip/boost.sp
+.include ../ip/ref_divider.sp
+.include ../ip/comparator.sp
+.include ../ip/trim_dac.sp
+.include ../ip/kalm_rail.sp
+.param vdd=1.8 cload=100p iload=0
+* supply through 0.5 Ohm; reference through 1 kOhm; 1 uA bias with 10 MOhm across
+vsup vs 0 {vdd}
+rsup vs VIN 0.5
+vref vr 0 1.0
+rref vr VREF 1k
+ibias VIN IBIAS 1u
+ribias VIN IBIAS 10meg
+* logic levels: CAL_EN = 0, BOOST_EN = 1, TRIM = 10000
+vlo lo 0 0
+vhi hi 0 {vdd}
+rcal lo CAL_EN 1k
+rben hi BOOST_EN 1k
+rt4 hi T4 1k
+rt3 lo T3 1k
+rt2 lo T2 1k
+rt1 lo T1 1k
+rt0 lo T0 1k
+xdut VIN 0 VREF IBIAS VOUT VSNS COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
+cl VOUT 0 {cload}
+iload VOUT 0 {iload}
+* the break: VOUT -> probe -> VSNS (the probe is the bench's, outside the IP)
+vinj VOUT VSNS dc 0 ac 0
+iinj 0 VOUT dc 0 ac 0
+.control
+set num_threads=1
+op
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 50 10 100meg
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 50 10 100meg
+let v1 = ac1.v(vout)
+let i1 = ac1.i(vinj)
+let v2 = ac2.v(vout)
+let i2 = ac2.i(vinj)
+let tl = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+let mag = db(tl)
+let ph = 180/pi*cph(tl)
+let f = real(frequency)
+let n = length(mag)
+let k = 1
+let pm_min = 1000
+let f_pm = 0
+let ncross = 0
+let gm_min = 1000
+let ngm = 0
+while k < n
+  let a = mag[k-1]
+  let b = mag[k]
+  if ((a >= 0) and (b < 0)) or ((a < 0) and (b >= 0))
+    let p = ph[k]
+    while p > 0
+      let p = p - 360
+    end
+    while p <= -360
+      let p = p + 360
+    end
+    let pmk = 180 + p
+    let ncross = ncross + 1
+    if pmk < pm_min
+      let pm_min = pmk
+      let f_pm = f[k]
+    end
+  end
+  let pa = ph[k-1]
+  let pb = ph[k]
+  let ma = floor((pa + 180)/360)
+  let mb = floor((pb + 180)/360)
+  if (ma ne mb) and (b < 0)
+    let ngm = ngm + 1
+    if -b < gm_min
+      let gm_min = -b
+    end
+  end
+  let k = k + 1
+end
+let pm_deg = pm_min
+let ugf_hz = f_pm
+let crossings = ncross
+let dc_gain_db = mag[0]
+if ncross > 0
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_hz = $&ugf_hz"
+else
+  echo "error: loop_ac found no unity-gain crossing"
+end
+echo "crossings = $&crossings"
+echo "dc_gain_db = $&dc_gain_db"
+if ngm > 0
+  let gain_margin_db = gm_min
+  echo "gain_margin_db = $&gain_margin_db"
+end
+.endc
+.end

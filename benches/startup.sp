@@ -1,0 +1,86 @@
+startup: kalm-rail power-up with the trim logic in d_cosim
+* Plain ngspice deck. The whole regulator and its trim logic (rtl/trim_sar.sv, Verilator in d_cosim, through
+* benches/inc/trim_logic.sp; build it with make cosim). VIN ramps 0 -> {vdd} in 10 us (through 0.5 Ohm);
+* VREF (1 kOhm) and the 1 uA bias (10 MOhm across) ramp with it; CLK 1 MHz and RST_N (released at 12 us)
+* with 2 ns edges through 1 kOhm; the load {iload} is a resistor, 1.000 V / iload.
+* Figures: vout_final_mv at 120 us (main_vout_tt, main_vout); settle_us, the time from the start of the
+* ramp until VOUT stays within 1% of its final value; cal_done_us (row 6); vout_peak_mv over the whole
+* run and vout_peak_after_cal_mv after CAL_DONE, with boost_q_after_cal_pc, the boost's charge after
+* CAL_DONE (DR7, DR8); ical_ua, the supply current while the comparator sits on its trip point during
+* calibration (DR6); final_code, the trim code left by the search.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/pass_array.sp
+.include ../ip/ea_ota.sp
+.include ../ip/ea_cs.sp
+.include ../ip/os_detector.sp
+.include ../ip/boost.sp
+.include ../ip/ref_divider.sp
+.include ../ip/comparator.sp
+.include ../ip/trim_dac.sp
+.include ../ip/kalm_rail.sp
+.include $ROOT/benches/inc/trim_logic.sp
+.param vdd=1.8 cload=100p iload=0
+.param rload={iload > 0 ? 1.0/iload : 1e12}
+vsup vs 0 pwl(0 0 10u {vdd})
+rsup vs VIN 0.5
+vref vr 0 pwl(0 0 10u 1.0)
+rref vr VREF 1k
+ibias VIN IBIAS pwl(0 0 10u 1u)
+ribias VIN IBIAS 10meg
+vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk ck CLK 1k
+vrst rs 0 pwl(0 0 12u 0 12.002u {vdd})
+rrst rs RST_N 1k
+xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
+xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
+cl VOUT 0 {cload}
+rl VOUT 0 {rload}
+xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
+ircal 0 rc 100u
+.control
+set num_threads=1
+save v(vout) v(vin) v(cal_done) v(cal_en) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xbst.bs) v(rc) i(vsup) i(vref)
+tran 10n 120u 0 20n uic
+* the logic must be alive: CAL_EN high in reset
+meas tran calen_rst find v(cal_en) at=11u
+meas tran vin_ss find v(vin) at=11u
+let half = 0.5*vin_ss
+if calen_rst < half
+  echo "error: the trim logic is not running (CAL_EN low in reset): no d_cosim library?"
+  quit 2
+end
+meas tran vfin avg v(vout) from=119u to=120u
+let e = abs(v(vout) - vfin) - 0.01*vfin
+meas tran tset when e=0 cross=last
+meas tran tcal when v(cal_done)=0.9 rise=1
+meas tran vpk max v(vout) from=0 to=120u
+meas tran vpkc max v(vout) from=tcal to=120u
+let rsense = v(rc)/100u
+let ib = (v(vin) - v(xdut.xbst.bs))/rsense
+meas tran qb integ ib from=tcal to=120u
+let isup = -i(vsup) - i(vref)
+meas tran ical avg isup from=20u to=46u
+meas tran b4 find v(t4) at=119u
+meas tran b3 find v(t3) at=119u
+meas tran b2 find v(t2) at=119u
+meas tran b1 find v(t1) at=119u
+meas tran b0 find v(t0) at=119u
+let final_code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+let vout_final_mv = vfin*1000
+let settle_us = tset*1e6
+let cal_done_us = tcal*1e6
+let vout_peak_mv = vpk*1000
+let vout_peak_after_cal_mv = vpkc*1000
+let boost_q_after_cal_pc = qb*1e12
+let ical_ua = ical*1e6
+echo "vout_final_mv = $&vout_final_mv"
+echo "settle_us = $&settle_us"
+echo "cal_done_us = $&cal_done_us"
+echo "vout_peak_mv = $&vout_peak_mv"
+echo "vout_peak_after_cal_mv = $&vout_peak_after_cal_mv"
+echo "boost_q_after_cal_pc = $&boost_q_after_cal_pc"
+echo "ical_ua = $&ical_ua"
+echo "final_code = $&final_code"
+.endc
+.end
