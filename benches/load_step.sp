@@ -5,8 +5,9 @@ load_step: kalm-rail 0 -> 10 -> 0 mA load steps with 100 ns edges, in the calibr
 * Figures (row 2), each from the output settled just before the edge (the mean over the last 0.5 us):
 *   undershoot_mv, overshoot_mv: the worst of both edges, recovery included (everything up to the next
 *   edge or the end of the run);
-*   boost_late_ns: for each edge, from the output's FIRST entry into 1.000 V +-1% after the edge has ended,
-*   all the time the boost conducts (its current above 1% of the run's peak, and above 1 uA) until the
+*   boost_late_ns: for each edge, from the output's FIRST entry into 1.000 V +-1% after the edge has ended
+*   and the output has left the band (if it never leaves, from the end of the edge), all the time the boost
+*   conducts (its current above 1% of the run's peak, and above 1 uA) until the
 *   next edge, summed over both edges; an edge after which the output never enters the band prints no
 *   figure. A boost that chatters after the output has recovered counts in full.
 * Also: boost_firings_up / _dn (rising edges of the boost's conduction from the edge to the next edge),
@@ -79,23 +80,41 @@ let os_u = vmaxu - v0u
 let os_d = vmaxd - v0d
 let undershoot_mv = 1000*max(us_u, us_d)
 let overshoot_mv = 1000*max(os_u, os_d)
-* first entry into 1.000 V +-1% after each edge has ended
+* the output's recovery after each edge: its first entry into 1.000 V +-1% once the edge has ended and
+* the output has left the band (with 500 pF the droop can still be on its way down when the edge ends)
 let e = abs(v(vout) - 1.0) - 0.01
-meas tran eu0 find e at=50.1u
-meas tran ed0 find e at=70.1u
 let late_ok = 1
-if eu0 le 0
-  let tinu = 50.1u
+* a failed meas keeps the value set before it: never left -> from the edge's end; never entered -> no figure
+let tlvu = 0
+let tlvd = 0
+let tinu = 1
+let tind = 1
+meas tran tlvu when e=0 rise=1 from=50u to=70u
+if tlvu lt 50.1u
+  let tstu = 50.1u
 else
-  meas tran tinu when e=0 fall=1 from=50.1u
+  let tstu = tlvu
+end
+meas tran eu0 find e at=tstu
+if eu0 le 0
+  let tinu = tstu
+else
+  meas tran tinu when e=0 fall=1 from=tstu
   if tinu gt 69.99u
     let late_ok = 0
   end
 end
-if ed0 le 0
-  let tind = 70.1u
+meas tran tlvd when e=0 rise=1 from=70u to=90u
+if tlvd lt 70.1u
+  let tstd = 70.1u
 else
-  meas tran tind when e=0 fall=1 from=70.1u
+  let tstd = tlvd
+end
+meas tran ed0 find e at=tstd
+if ed0 le 0
+  let tind = tstd
+else
+  meas tran tind when e=0 fall=1 from=tstd
   if tind gt 89.99u
     let late_ok = 0
   end

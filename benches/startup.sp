@@ -6,7 +6,7 @@ startup: kalm-rail power-up with the trim logic in d_cosim
 * Figures: vout_final_mv at 120 us (main_vout_tt, main_vout); settle_us, the time from the start of the
 * ramp until VOUT stays within 1% of its final value; cal_done_us (row 6); vout_peak_mv over the whole
 * run and vout_peak_after_cal_mv after CAL_DONE, with boost_q_after_cal_pc, the boost's charge after
-* CAL_DONE (DR7, DR8); ical_ua, the supply current while the comparator sits on its trip point during
+* CAL_DONE (DR7, DR8); ical_ua, the supply current (load taken out) while the comparator sits on its trip point during
 * calibration (DR6); final_code, the trim code left by the search.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
@@ -35,12 +35,14 @@ rrst rs RST_N 1k
 xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 cl VOUT 0 {cload}
-rl VOUT 0 {rload}
+* the load resistor, through an ammeter so that its current can be taken out of the supply current
+vil VOUT LD 0
+rl LD 0 {rload}
 xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
 .control
 set num_threads=1
-save v(vout) v(vin) v(cal_done) v(cal_en) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xbst.bs) v(rc) i(vsup) i(vref)
+save i(vil) v(vout) v(vin) v(cal_done) v(cal_en) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xbst.bs) v(rc) i(vsup) i(vref)
 tran 10n 120u 0 20n uic
 * the logic must be alive: CAL_EN high in reset
 meas tran calen_rst find v(cal_en) at=11u
@@ -59,7 +61,7 @@ meas tran vpkc max v(vout) from=tcal to=120u
 let rsense = v(rc)/100u
 let ib = (v(vin) - v(xdut.xbst.bs))/rsense
 meas tran qb integ ib from=tcal to=120u
-let isup = -i(vsup) - i(vref)
+let isup = -i(vsup) - i(vref) - i(vil)
 meas tran ical avg isup from=20u to=46u
 meas tran b4 find v(t4) at=119u
 meas tran b3 find v(t3) at=119u

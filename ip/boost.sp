@@ -7,7 +7,7 @@
 * current stay where they were, and the lift is kept when the boost releases (the hand-over).
 * The CCN sink is a copy of the PMOS that feeds the gate, not an NB mirror, so the ratio holds over corners;
 * it is set at 3/4, below 0.84, because a CCN sink larger than that ratio pulls GATE down through Cc.
-*   xmlim pfet_01v8 W=40 L=1 from PB: about 50 uA at tt (doc/design-notes.md); L = 1 for a small drain
+*   xmlim pfet_01v8 W=60 L=1 from PB: about 93 uA at tt (load_step ibpk); L = 1 for a small drain
 *   node, whose charge at VIN dumps into GATE as the switch closes.
 *   xmsw, xmswr pfet_01v8 W=20 / 15, L=0.5: switches, fully on at Vsg = VIN when fired; standard threshold,
 *   not lvt, since a lvt switch leaked several uA onto GATE at ff, 105 C with Vsg = 0.
