@@ -6,7 +6,8 @@ loop_ac: kalm-rail loop gain, broken in the sense line (Tian's two-injection met
 * Tian's method: a voltage injection (run 1) and a current injection (run 2) at the break; the loop gain
 * T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), with V the voltage at the injection node and I the
 * current through the probe source.
-* Figures: pm_deg, the smallest phase margin over every unity-gain crossing of |T| (row 3); ugf_hz, the
+* Figures: pm_deg, the smallest phase margin over every unity-gain crossing of |T|, 180 degrees less the
+* distance of T's phase from +-180 there (row 3); ugf_hz, the
 * frequency of that crossing; crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
 * phase crosses -180 degrees with |T| below 1 (printed only when it does).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -73,13 +74,13 @@ while k < n
   let b = mag[k]
   if ((a >= 0) and (b < 0)) or ((a < 0) and (b >= 0))
     let p = ph[k]
-    while p > 0
+    while p > 180
       let p = p - 360
     end
-    while p <= -360
+    while p le -180
       let p = p + 360
     end
-    let pmk = 180 + p
+    let pmk = 180 - abs(p)
     let ncross = ncross + 1
     if pmk < pm_min
       let pm_min = pmk

@@ -121,11 +121,11 @@ xmscp TAP CALXB G1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xmdcn G1 CALXB G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdcp G1 CALX G1 VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- stage 1: degenerated NMOS pair, poly loads (trim enters at IA/IB)
-xmt1 T NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt1 T NB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm1 X1 G1 IA VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 X2 TAP IB VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr1 IA T VSS sky130_fd_pr__res_high_po_0p35 l=13.4
-xr2 IB T VSS sky130_fd_pr__res_high_po_0p35 l=13.4
+xr1 IA T VSS sky130_fd_pr__res_high_po_0p35 l=11.1
+xr2 IB T VSS sky130_fd_pr__res_high_po_0p35 l=11.1
 xrl1 VIN X1 VSS sky130_fd_pr__res_high_po_0p35 l=125
 xrl2 VIN X2 VSS sky130_fd_pr__res_high_po_0p35 l=125
 * --- speed-up: VOUT's edge into M2's source, M1's source held; TAP held against the kick
@@ -139,8 +139,6 @@ xmt2c T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xmt2d T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2e T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2f T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2g T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2h T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 D5 X2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 Y X1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 D5 G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,7 +147,7 @@ xra D5 G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 xrb Y G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 * --- output inverters on Y, current-starved: Z1 (to COMP_N) and COMP (its own inverter)
 xmi1ps I1P PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xmi1n Z1 Y I1N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi1ns I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- Z1 -> Z2 (starved) -> Z3 (fire) -> NAND with BOOST_EN -> COMP_N

@@ -4,8 +4,11 @@
 * port: the boost and the overshoot detector put their hand-over charge (Cc times the gate's jump) straight
 * into CCN, not through Rz, so that OUT1 and this stage's current stay where they were.
 *   Cc = 8 pF MIM (w = l = 62.3 um at 2.06 fF/um2): gm_ota / (2 pi Cc) = 205 kHz at tt (floor 150 kHz).
-*   Rz = 1/gm_cs + 1/(2 pi 280 kHz Cc) = 24 k + 71 k = 95 kOhm, res_high_po_0p35 l = 87 um: a left-half-
-*   plane zero on the no-load follower pole (25 uA bleed into 500 pF, 250-290 kHz over temperature).
+*   Rz: the rule 1/gm_cs + 1/(2 pi 280 kHz Cc) = 95 kOhm puts a left-half-plane zero on the no-load follower
+*   pole (25 uA bleed into 500 pF, 250-290 kHz), but at 100 uA and 100 pF, where that pole has moved to
+*   ~5 MHz, the zero lifted |T| back above 1 into the MHz range (phase margin 38.6 deg at tt). Rz = 55 kOhm
+*   (res_high_po_0p35 l = 50 um) moves the zero to about 460 kHz: 60 deg there at tt, and still 59 deg
+*   at ff_hot, no load, 500 pF.
 * Stage: pfet_01v8_lvt W=20 L=4 at 5 uA, the same current density as the OTA's mirror load (W=4 L=4 at
 *   1 uA), so the OTA's output sits where its mirror does (no systematic offset); gm = 42 uS, gate pole
 *   gm_cs / C_gate (about 3 pF with wires) near 2 MHz. The sink is 1 uA here (xmsk) plus the detector's
@@ -17,7 +20,7 @@
 xm6 GATE OUT1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmsk GATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc CCN GATE sky130_fd_pr__cap_mim_m3_1 w=62.3 l=62.3
-xrz OUT1 CCN VSS sky130_fd_pr__res_high_po_0p35 l=87
+xrz OUT1 CCN VSS sky130_fd_pr__res_high_po_0p35 l=50
 * hold: HOLD = not BIAS_OK
 xmin HOLD BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip HOLD BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,0 +1,177 @@
+trip_reuse: a trim code found cold, used hot without a reset, and the reverse (review case for row 7)
+* Plain ngspice deck; the circuit of benches/trip.sp (divider, comparator, trim DAC, bias, trim logic in
+* d_cosim through benches/inc/trim_logic.sp; build it with make cosim), the same sources.
+* The review's failing case: calibrate at -40 C, the chip warms to 105 C with no new calibration. The
+* trim must correct the same input-referred offset at both ends, so the trip must stay in its window.
+* Run 1: -40 C, the logic calibrates (41 us); its final code is read (code_cold).
+* Run 2: 105 C, the same mismatch sample (alterparam and reset keep it), the logic's outputs taken off
+*   and code_cold held on the DAC as logic levels (through its inverters), CAL_EN = 0, BOOST_EN = 1; VOUT
+*   ramps from 995 to 945 mV at 1 mV/us: trip_cold_code_hot_mv = VOUT where COMP_N falls through VIN/2.
+* Runs 3 and 4: the reverse, calibrate at 105 C (code_hot), measure at -40 C: trip_hot_code_cold_mv.
+* Also printed: trip_hot_mv and trip_cold_mv, the trip at each temperature with its own code (runs 2/4
+*   are repeated with the own code), so that the shift due to the reuse alone is plain; and nb_cold_mv,
+*   nb_hot_mv, the bias diode's gate voltage in runs 1 and 3, which shows the temperature took effect.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/ref_divider.sp
+.include ../ip/comparator.sp
+.include ../ip/trim_dac.sp
+.include $ROOT/benches/inc/trim_logic.sp
+.param vdd=1.8 held=0
+.param rlog={held > 0 ? 1e9 : 10} rhold={held > 0 ? 10 : 1e9}
+* calibrating runs (held = 0) stop at 41 us, VOUT at 1.000 V; measuring runs (held = 1):
+* 1.000 -> 0.995 V (2-3 us) and 0.995 -> 0.945 V (3-53 us)
+.param t1={held > 0 ? 2u : 42u} t2={held > 0 ? 3u : 44u} v2={held > 0 ? 0.995 : 0.985}
+.param t3={held > 0 ? 53u : 74u} v3={held > 0 ? 0.945 : 0.955} tstop={held > 0 ? 54u : 75u}
+vsup vs 0 {vdd}
+rsup vs VIN 0.5
+vref vr 0 1.0
+rref vr VREF 1k
+ibias VIN IBIAS 1u
+ribias VIN IBIAS 10meg
+vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk ck CLK 1k
+vrst rs 0 pwl(0 0 2u 0 2.002u {vdd})
+rrst rs RST_N 1k
+vo vo0 0 pwl(0 1.0 {t1} 1.0 {t2} {v2} {t3} {v3})
+ro vo0 VOUT 100
+xlogic VIN 0 CLK RST_N COMP CAL_DONE LBEN LCAL L4 L3 L2 L1 L0 trim_logic
+* logic outputs onto the blocks' logic inputs (calibration runs), or held levels (measuring runs)
+rmc LCAL CAL_EN {rlog}
+rmb LBEN BOOST_EN {rlog}
+rm4 L4 T4 {rlog}
+rm3 L3 T3 {rlog}
+rm2 L2 T2 {rlog}
+rm1 L1 T1 {rlog}
+rm0 L0 T0 {rlog}
+vhc hc 0 0
+vhb hb 0 {vdd}
+vh4 h4 0 0
+vh3 h3 0 0
+vh2 h2 0 0
+vh1 h1 0 0
+vh0 h0 0 0
+rhc hc CAL_EN {rhold}
+rhb hb BOOST_EN {rhold}
+rh4 h4 T4 {rhold}
+rh3 h3 T3 {rhold}
+rh2 h2 T2 {rhold}
+rh1 h1 T1 {rhold}
+rh0 h0 T0 {rhold}
+xbias VIN 0 IBIAS VOUT NB PB BIAS_OK bias
+xdiv VREF 0 TAP ref_divider
+xcmp VIN 0 VOUT TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N comparator
+xdac VIN 0 NB T4 T3 T2 T1 T0 IA IB trim_dac
+* COMP_N's load: the boost switch gates and wire
+ccn COMP_N 0 30f
+.control
+set num_threads=1
+save v(vout) v(vin) v(comp) v(comp_n) v(cal_en) v(t4) v(t3) v(t2) v(t1) v(t0) v(nb)
+* values carried from run to run are shell variables: each tran opens a new plot
+* ---- run 1: calibrate at -40 C
+option temp=-40
+tran 20n 41u 0 50n
+meas tran calen_rst find v(cal_en) at=1.5u
+meas tran vin_ss find v(vin) at=1.5u
+let half = 0.5*vin_ss
+if calen_rst lt half
+  echo "error: the trim logic is not running (CAL_EN low in reset): no d_cosim library?"
+  quit 2
+end
+set halfv = "$&half"
+meas tran nbc find v(nb) at=40u
+let nb_cold_mv = nbc*1000
+set nbcm = "$&nb_cold_mv"
+meas tran c4 find v(t4) at=40.5u
+meas tran c3 find v(t3) at=40.5u
+meas tran c2 find v(t2) at=40.5u
+meas tran c1 find v(t1) at=40.5u
+meas tran c0 find v(t0) at=40.5u
+let code_cold = 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
+set codec = "$&code_cold"
+let h4 = (c4 gt half)*2*half
+let h3 = (c3 gt half)*2*half
+let h2 = (c2 gt half)*2*half
+let h1 = (c1 gt half)*2*half
+let h0 = (c0 gt half)*2*half
+set h4c = "$&h4"
+set h3c = "$&h3"
+set h2c = "$&h2"
+set h1c = "$&h1"
+set h0c = "$&h0"
+* ---- run 3: calibrate at 105 C (reset first: it restores the deck's temperature)
+reset
+option temp=105
+tran 20n 41u 0 50n
+meas tran nbh find v(nb) at=40u
+let nb_hot_mv = nbh*1000
+set nbhm = "$&nb_hot_mv"
+meas tran d4 find v(t4) at=40.5u
+meas tran d3 find v(t3) at=40.5u
+meas tran d2 find v(t2) at=40.5u
+meas tran d1 find v(t1) at=40.5u
+meas tran d0 find v(t0) at=40.5u
+let code_hot = 16*(d4 gt $halfv) + 8*(d3 gt $halfv) + 4*(d2 gt $halfv) + 2*(d1 gt $halfv) + (d0 gt $halfv)
+set codeh = "$&code_hot"
+let h4 = (d4 gt $halfv)*2*$halfv
+let h3 = (d3 gt $halfv)*2*$halfv
+let h2 = (d2 gt $halfv)*2*$halfv
+let h1 = (d1 gt $halfv)*2*$halfv
+let h0 = (d0 gt $halfv)*2*$halfv
+set h4h = "$&h4"
+set h3h = "$&h3"
+set h2h = "$&h2"
+set h1h = "$&h1"
+set h0h = "$&h0"
+* ---- run 2: 105 C, the cold code held
+alterparam held=1
+reset
+option temp=105
+alter vh4 dc=$h4c
+alter vh3 dc=$h3c
+alter vh2 dc=$h2c
+alter vh1 dc=$h1c
+alter vh0 dc=$h0c
+tran 20n 54u 0 50n
+meas tran ta when v(comp_n)=$halfv fall=1 from=3u
+meas tran va find v(vout) at=ta
+let trip_cold_code_hot_mv = va*1000
+set r2 = "$&trip_cold_code_hot_mv"
+* ---- 105 C, the hot code (reference for run 2)
+alter vh4 dc=$h4h
+alter vh3 dc=$h3h
+alter vh2 dc=$h2h
+alter vh1 dc=$h1h
+alter vh0 dc=$h0h
+tran 20n 54u 0 50n
+meas tran tb when v(comp_n)=$halfv fall=1 from=3u
+meas tran vb find v(vout) at=tb
+let trip_hot_mv = vb*1000
+set r2r = "$&trip_hot_mv"
+* ---- run 4: -40 C, the hot code held
+option temp=-40
+tran 20n 54u 0 50n
+meas tran tc when v(comp_n)=$halfv fall=1 from=3u
+meas tran vc find v(vout) at=tc
+let trip_hot_code_cold_mv = vc*1000
+set r4 = "$&trip_hot_code_cold_mv"
+* ---- -40 C, the cold code (reference for run 4)
+alter vh4 dc=$h4c
+alter vh3 dc=$h3c
+alter vh2 dc=$h2c
+alter vh1 dc=$h1c
+alter vh0 dc=$h0c
+tran 20n 54u 0 50n
+meas tran td when v(comp_n)=$halfv fall=1 from=3u
+meas tran vd find v(vout) at=td
+let trip_cold_mv = vd*1000
+echo "code_cold = $codec"
+echo "code_hot = $codeh"
+echo "trip_cold_code_hot_mv = $r2"
+echo "trip_hot_mv = $r2r"
+echo "trip_hot_code_cold_mv = $r4"
+echo "trip_cold_mv = $&trip_cold_mv"
+echo "nb_cold_mv = $nbcm"
+echo "nb_hot_mv = $nbhm"
+.endc
+.end
