@@ -14,7 +14,7 @@
 *   Gate sink xmg: W=12 L=2, about 4.4 uA at idle with its drain on the gate: the sink of ea_cs's stage with
 *   xmsk there.
 * Dead zone on the CCN copy: xmc (2 x the diode by width, about 1.6 uA at idle) draws from node P, which xmp0 (PB mirror,
-*   3 uA, about twice xmc's idle) feeds; only the excess of xmc over 4 uA flows through the diode xmpd and is
+*   3 uA, about twice xmc's idle) feeds; only the excess of xmc over 3 uA flows through the diode xmpd and is
 *   copied x2 by xmpc into CCN (about Cc / (Cc + C_gate) of the gate sink once the detector is well on).
 *   At idle and for small signals xmpd is off, so no standing current enters CCN (a standing current there
 *   would be an offset of I / gm_ota at the output).

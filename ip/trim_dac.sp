@@ -2,32 +2,32 @@
 * Each bit is an NMOS current sink steered to IA (bit = 0) or IB (bit = 1); IA and IB are the source nodes
 * of the comparator's input pair, each behind its degeneration resistor there (see comparator.sp): the trim
 * is the drop (IB - IA) x R_deg across those resistors, a voltage in the input path, so the pair's gm is out
-* of the ratio and the input-referred step is 2 I_lsb R_deg: a constant current (from the bench's 1 uA)
-* times a poly resistor (tc1 +0.5e-3/K, about 7% over -40..105 C), not a current over gm (which would move
-* by 378/233 in weak inversion).
-*   A higher code moves current from IA to IB and raises the comparator's trip point.
-*   I_lsb = 1 uA / 20 (about 41 nA, see below); IA + IB = 32 I_lsb = 1.3 uA at every code (spec: at
-*   most 2 uA); a fixed
-*   LSB sink on IA makes IA = IB at code 16 (IB - IA = 2 (code - 16) I_lsb, codes 0..31: -32..+30 I_lsb).
-* Sinks: series stacks of the NB unit (nfet_01v8 W=2 L=4, 1 uA at NB), never a narrower or shorter device:
-*   k units in series carry 1/k uA and a width of k units carries k uA at the same L, so every ratio to
-*   the bias unit is a count of identical devices. A device of other W or L would shift its threshold
-*   against the unit's (narrow-width, roll-off) and in weak inversion that shift is a current ratio of
-*   exp(dVth / n Ut), which moves with temperature. Each bit's stack has 40 to 160 um2 of gate: the
-*   MSB against the other bits is within about 0.2 LSB (sigma), ample for a monotonic-enough search.
-*   bit0: 20 in series, 50 nA; bit1: 10 in series, 100 nA; bit2: 5 in series, 200 nA;
-*   bit3: 2 parallel stacks of 5, 400 nA; bit4: 4 parallel stacks of 5, 800 nA; fixed 50 nA: 20 in series,
-*   always on IA. (Wider devices, W=4 and W=8 for bits 3 and 4, gave 1.11 and 1.18 times the current per
-*   unit width at tt: narrow-width effect between W=2 and W=8; all devices are now W=2.)
-*   A stack of k gives about 0.88/k of the unit at tt (the stack is not quite one device of k L), the same
-*   for every k, so the bits keep their binary ratio; I_lsb is about 41 nA at tt.
-* Steering switches nfet_01v8 W=0.5 L=0.5: the sink's top sits about 0.3 V below IA/IB, which sit near
-*   0.35-0.5 V; Vgs of the on switch is VIN minus that, far above threshold, and its drop is negligible at
-*   these currents. The off switch has Vgs near -0.35 V, so it leaks pA even at ff, 105 C. L = 0.5 keeps the
-*   gate charge small that a code change puts on the pair's source.
+* of the ratio and the input-referred step is 2 I_lsb R_deg n (n about 1.2, body effect): a current mirrored
+* from the bench's bias times a poly resistor, not a current over a weak-inversion gm (which moves by
+* 378/233 from -40 to 105 C). A higher code moves current from IA to IB and raises the trip point.
+*   IB - IA = 2 (code - 16) I_lsb: a fixed LSB sink on IA makes IA = IB at code 16; codes 0..31 give
+*   -32..+30 I_lsb. IA + IB = 32 I_lsb at every code.
+* Sinks: series stacks of the NB unit (nfet_01v8 W=2 L=4, 1 uA at NB), never a narrower, wider or shorter
+*   device: k units in series carry about 1/k of the unit, k stacks in parallel k times one, so every ratio
+*   is a count of identical devices. A device of another W or L shifts its threshold against the unit's
+*   (narrow-width, roll-off), and in weak inversion that shift is a current ratio exp(dVth / n Ut), which
+*   moves with temperature. (Single W=4 and W=8 devices for bits 3 and 4 gave 1.11 and 1.18 times the
+*   current per unit width at tt: 2.3 LSB of error at the MSB.)
+*   bit0: 20 in series; bit1: 10 in series; bit2: 5 in series; bit3: 2 parallel stacks of 5; bit4: 4
+*   parallel stacks of 5; fixed LSB on IA: 20 in series. A stack of k gives about 0.88/k of the unit at
+*   tt, the same for every k, so the bits keep their binary ratio: I_lsb about 49 nA with the bench's bias
+*   (1.11 uA in NB), IA + IB = 1.55 uA (spec at most 2 uA). Stack ratio and poly resistor drift against
+*   each other: the comparator's full scale is 43.8/44.0/45.8 mV at -40/27/105 C.
+*   Each bit has 40 to 160 um2 of gate (sigma(dVth) 0.3-0.5 mV): the MSB against the rest within about
+*   0.2 LSB (sigma).
+* Steering switches nfet_01v8 W=0.5 L=0.5: IA/IB sit near 0.3 V; Vgs of the on switch is VIN minus that, far
+*   above threshold, and its drop is negligible at these currents. The off switch has Vgs near -0.3 V, so
+*   it leaks pA even at ff, 105 C. L = 0.5 keeps small the gate charge that a code change puts on the pair's
+*   source.
 * Inputs: TRIMk from the logic's bridges into a transistor inverter (TkB), then a second one (TkP); TkP
 *   closes the IB switch, TkB the IA switch. Minimum-size CMOS; no static current at logic levels.
-* Drain/source areas: W x 0.29 um diffusion, perimeter 2(W + 0.29) um, on every device.
+* Drain/source areas: W x 0.29 um diffusion, perimeter 2(W + 0.29) um, on every device (the inner nodes
+*   of a stack included).
 .subckt trim_dac VIN VSS NB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IA IB
 * TRIM4 buffer: two inverters
 xmi4an T4B TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
