@@ -8,7 +8,8 @@ loop_ac: kalm-rail loop gain, broken in the sense line (Tian's two-injection met
 * current through the probe source.
 * Figures: pm_deg, the smallest phase margin over every unity-gain crossing of |T|, 180 degrees less the
 * distance of T's phase from +-180 there (row 3); ugf_hz, the
-* frequency of that crossing; crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
+* frequency of that crossing; ugf_first_hz, the first (lowest) crossing, the regulation loop's unity-gain
+* frequency (DR5: floor 150 kHz); crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
 * phase crosses -180 degrees with |T| below 1 (printed only when it does).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
@@ -66,6 +67,7 @@ let n = length(mag)
 let k = 1
 let pm_min = 1000
 let f_pm = 0
+let f_first = 0
 let ncross = 0
 let gm_min = 1000
 let ngm = 0
@@ -81,6 +83,9 @@ while k < n
       let p = p + 360
     end
     let pmk = 180 - abs(p)
+    if ncross = 0
+      let f_first = f[k]
+    end
     let ncross = ncross + 1
     if pmk < pm_min
       let pm_min = pmk
@@ -106,6 +111,8 @@ let dc_gain_db = mag[0]
 if ncross > 0
   echo "pm_deg = $&pm_deg"
   echo "ugf_hz = $&ugf_hz"
+  let ugf_first_hz = f_first
+  echo "ugf_first_hz = $&ugf_first_hz"
 else
   echo "error: loop_ac found no unity-gain crossing"
 end

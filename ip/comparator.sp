@@ -20,8 +20,8 @@
 *   identical units in trim_dac) times a poly resistor (tc1 +0.5e-3/K) times n. The pair current at
 *   balance is (I_tail + IA + IB)/2 at every code, so the code moves no other operating point.
 *   R_deg l=11.1: 12.0 kOhm; step 2 I_lsb R_deg n = 2 x 49 nA x 12.0 kOhm x 1.2 = 1.41 mV at tt (spec at
-*   most 1.5 mV); codes 0 and 31 at -22.2 and +21.4 mV from code 16 (spec at least +-20 mV). Full scale
-*   over -40/27/105 C: 43.8/44.0/45.8 mV, so a 10 mV correction moves by 0.45 mV from cold to hot (a
+*   most 1.5 mV); codes 0 and 31 at -22.5 and +21.1 mV from code 16 (spec at least +-20 mV). Full scale
+*   over -40/27/105 C: 43.6/43.6/45.0 mV, so a 10 mV correction moves by 0.3 mV from cold to hot (a
 *   current-over-gm trim would move 6 mV).
 *
 * Stage 1: NMOS pair with poly loads.

@@ -17,7 +17,7 @@
 *   parallel stacks of 5; fixed LSB on IA: 20 in series. A stack of k gives about 0.88/k of the unit at
 *   tt, the same for every k, so the bits keep their binary ratio: I_lsb about 49 nA with the bench's bias
 *   (1.11 uA in NB), IA + IB = 1.55 uA (spec at most 2 uA). Stack ratio and poly resistor drift against
-*   each other: the comparator's full scale is 43.8/44.0/45.8 mV at -40/27/105 C.
+*   each other: the comparator's full scale is 43.6/43.6/45.0 mV at -40/27/105 C.
 *   Each bit has 40 to 160 um2 of gate (sigma(dVth) 0.3-0.5 mV): the MSB against the rest within about
 *   0.2 LSB (sigma).
 * Steering switches nfet_01v8 W=0.5 L=0.5: IA/IB sit near 0.3 V; Vgs of the on switch is VIN minus that, far
