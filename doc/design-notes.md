@@ -50,3 +50,55 @@ they say so.
 - Seen: the start-up bench printed no final code ("ambiguous output redirect").
 - Cause: in a .control block, `a > b` is read as output redirection.
 - Fix: the benches use `gt`, `ge`, `le`.
+
+## The boost chatters on the ramp (r2_boost_release, open)
+- Seen: load_step at tt, 500 pF: the boost fires three times on the 0 -> 10 mA edge; after each firing the
+  output rises to 1.03-1.07 V, then falls back as the load keeps growing. The last firing starts 6 ns
+  after the edge has ended, while the output, on its way down from 1.05 V, has just passed through the
+  +-1% band: boost_late_ns 7.6-11 ns (25 ns at ff_hot, 500 pF).
+- Cause: each firing lifts the gate at about 14 mV/ns for the 4-6 ns that the comparator takes to release,
+  plus the follower's lag, so the lift overshoots the load's need; the boost is a bang-bang tracker of the
+  ramp, and the tracking continues past the edge's end.
+- Attempts: boost 93 uA (tt: 0 ns at 100 pF, 7.6-11 ns at 500 pF); 62 uA (7.7 and 10.9 ns, more firings:
+  worse); detector gain and Rz retuned for the loop (7.6 ns). Listed in signoff/pending.
+
+## Rz on its textbook value lifted the loop gain back above 1 in the MHz range
+- Seen: loop_ac at tt, 100 uA, 100 pF: three unity-gain crossings, the last at 6.6 MHz with 38.6 deg.
+- Cause: Rz = 95 kOhm places its zero on the no-load follower pole (about 280 kHz at 500 pF); at 100 uA
+  that pole has moved to ~5 MHz, and above the zero the main loop's gain stays flat near 1 until the gate
+  pole. The loop bench's first version also wrapped the phase wrongly (a crossing with +5 deg read -175
+  deg of margin); it now takes 180 deg less the distance of the phase from +-180.
+- Fix: Rz = 55 kOhm (zero near 460 kHz); smallest margin 59.7 deg at tt, 47 deg at ss_cold.
+
+## The detector's own loop had too little margin
+- Seen: loop_ac broken in the sense line, tt, 100 uA, 100 pF: 33 deg at 7.2 MHz with the detector at
+  k = 12 (gate mirror over diode) and 0.33 uA in its diode.
+- Cause: the detector's small-signal loop gain is k C2 / C_gate,eff (about 2) and its diode pole is
+  gm_D / C2; their product is fixed by the gate sink's idle current, so that loop crosses in the MHz range
+  with the follower's pole near it. A series resistor with C2 made it worse (24 deg).
+- Fix: k = 6 with 0.66 uA in the diode and C2 = 3 pF; with Rz above: 59.7 deg at tt, 47 deg at ss_cold;
+  overshoot 111 mV at tt and 145 mV at ff_hot (100 pF, limit 150 mV).
+
+## Comparator, trim DAC and divider (first cut)
+Each found on the comparator's own benches (comp_delay, trip, trip_reuse) at tt unless named.
+- Single W=4 and W=8 DAC devices carried 1.11x and 1.18x the current per width of the W=2 unit (narrow-width
+  effect); nf=5 fingers were 14% off. Fix: only W=2 units, in series and parallel stacks or as instances.
+- The trim step came out 1.72 mV, not 1.42 mV: the body effect multiplies the source-degeneration trim by
+  n = 1.2. Fix: R_deg sized with n included (step 1.406 mV at 27 C).
+- A PB-biased PMOS current source as the second stage's load gave +9.6 mV of systematic offset (PB against
+  NB ratio, drain voltages, DIBL). Fix: resistor-averaged low-threshold loads.
+- A plain mirror load put the mirror's pole in the fire path, and filtering its gate held the idle state
+  (16 ns). Fix: the same averaged load.
+- The standard PMOS (|Vth| about 1 V) in the first output inverter needed Y to swing about 0.7 V. Fix: a
+  low-threshold replica device.
+- The replica inverter's NMOS starver (W=1 L=2) fell from 0.7 to 0.1 uA at ss_cold: +4 mV of offset. Fix:
+  the NB unit as starver and the load's L in the replica (offset within 0.5 mV from -40 to 105 C).
+- A minimum-size starver (0.6 uA) in the second inverter made the delay 6.2 ns. Fix: W=2 (about 5 uA).
+- Parked on its threshold during calibration, two inner nodes rested mid-rail and the plain gates after
+  them drew 10 uA (23.9 uA in one sample). Fix: a keeper latch; L=8 starvers keep its hysteresis at 0.2 mV.
+- A 2 uA first stage was too slow (load resistance times node capacitance). Fix: twice the current, half
+  the load resistance: 2.6 -> 1.1 ns for that stage.
+- A fast edge kicked TAP by 4 mV through M2's gate into the divider's 63 kOhm. Fix: a MIM on TAP.
+- A bench slip: the 10 MOhm first tied to ground instead of across the bias source, so NB carried 0.93
+  instead of 1.11 uA; with it corrected the rest current rose to 15.6 uA and the step to 1.69 mV. Fix:
+  tails and R_deg re-sized on the corrected bias.
