@@ -1,7 +1,8 @@
-load_step: kalm-rail 0 -> 10 -> 0 mA load steps with 100 ns edges, in the calibrated state
+load_step: kalm-rail load steps 0 -> istep -> 0 with 100 ns edges, in the calibrated state
 * Plain ngspice deck. The whole regulator and its trim logic in d_cosim (benches/inc/trim_logic.sp): supply,
 * reference and bias on from the start, RST_N released at 1 us, calibration done near 38 us; then the load
-* steps 0 -> 10 mA at 50 us and 10 -> 0 mA at 70 us, each edge 100 ns, into {cload}.
+* steps 0 -> {istep} at 50 us and back to 0 at 70 us, each edge 100 ns, into {cload}; {istep} is 10 mA for
+* row 2 and 1 mA for the small-step case of the boost's charge window (no load, 500 pF).
 * Figures (row 2), each from the output settled just before the edge (the mean over the last 0.5 us):
 *   undershoot_mv, overshoot_mv: the worst of both edges, recovery included (everything up to the next
 *   edge or the end of the run);
@@ -12,7 +13,10 @@ load_step: kalm-rail 0 -> 10 -> 0 mA load steps with 100 ns edges, in the calibr
 *   figure. A boost that chatters after the output has recovered counts in full.
 * Also: boost_firings_up / _dn (rising edges of the boost's conduction from the edge to the next edge),
 * boost_charge_up_pc / _dn_pc, gate_1us_up_v / _dn_v (the pass gate 1 us after each edge ends), and
-* entry_up_ns / entry_dn_ns (time from the end of the edge to the first entry into the band).
+* entry_up_ns / entry_dn_ns (time from the end of the edge to the first entry into the band),
+* boost_q_per_firing_pc (the boost's charge on the rising edge over its firings there), and gate_pull_dn_mv
+* (the pass gate just before the falling edge, mean over 0.5 us, minus the gate at the edge's end: what the
+* overshoot detector has pulled within the 100 ns edge).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
@@ -25,7 +29,7 @@ load_step: kalm-rail 0 -> 10 -> 0 mA load steps with 100 ns edges, in the calibr
 .include ../ip/trim_dac.sp
 .include ../ip/kalm_rail.sp
 .include $ROOT/benches/inc/trim_logic.sp
-.param vdd=1.8 cload=100p
+.param vdd=1.8 cload=100p istep=10m
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 vref vr 0 1.0
@@ -39,7 +43,7 @@ rrst rs RST_N 1k
 xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 cl VOUT 0 {cload}
-iload VOUT 0 pwl(0 0 50u 0 50.1u 10m 70u 10m 70.1u 0)
+iload VOUT 0 pwl(0 0 50u 0 50.1u {istep} 70u {istep} 70.1u 0)
 xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
 .control
@@ -135,6 +139,9 @@ meas tran qu integ ib from=50u to=70u
 meas tran qd integ ib from=70u to=90u
 meas tran g1u find v(xdut.gate) at=51.1u
 meas tran g1d find v(xdut.gate) at=71.1u
+meas tran gbd avg v(xdut.gate) from=69.5u to=70u
+meas tran ged find v(xdut.gate) at=70.1u
+let gate_pull_dn_mv = 1000*(gbd - ged)
 let boost_firings_up = fu
 let boost_firings_dn = fd
 let boost_charge_up_pc = qu*1e12
@@ -159,5 +166,12 @@ echo "boost_charge_up_pc = $&boost_charge_up_pc"
 echo "boost_charge_dn_pc = $&boost_charge_dn_pc"
 echo "gate_1us_up_v = $&gate_1us_up_v"
 echo "gate_1us_dn_v = $&gate_1us_dn_v"
+echo "gate_pull_dn_mv = $&gate_pull_dn_mv"
+if fu gt 0.5
+  let boost_q_per_firing_pc = boost_charge_up_pc/fu
+  echo "boost_q_per_firing_pc = $&boost_q_per_firing_pc"
+else
+  echo "boost_q_per_firing_pc = 0"
+end
 .endc
 .end

@@ -102,3 +102,10 @@ Each found on the comparator's own benches (comp_delay, trip, trip_reuse) at tt 
 - A bench slip: the 10 MOhm first tied to ground instead of across the bias source, so NB carried 0.93
   instead of 1.11 uA; with it corrected the rest current rose to 15.6 uA and the step to 1.69 mV. Fix:
   tails and R_deg re-sized on the corrected bias.
+
+## ngspice control: i() of a current source is no vector
+- Seen: the start-up bench, once it carried a load step during calibration, voided every run: "no such
+  function as i" while taking the step's current out of the supply current.
+- Cause: a transient saves no branch current for an independent current source; i(name) exists only for
+  voltage sources (and inductors).
+- Fix: the step's current source hangs from VOUT through a 0 V ammeter, and the bench reads the ammeter.
