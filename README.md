@@ -31,13 +31,50 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 ```
 
 Files: `ip/` one block a file (`ip/kalm_rail.sp` wires them); `rtl/` the trim logic and its d_cosim
-wrapper; `benches/` plain ngspice decks; `tools/` the gm/ID table generator and the pass-array generator;
+wrapper; `benches/` plain ngspice decks (detector.sp, the overshoot detector's pull-down against overshoot, feeds no
+row and is run by `signoff sim ... detector`; the start-up bench also runs the design review's cases: VREF
+late, CLK stopped, a load step during calibration); `tools/` the gm/ID table generator and the pass-array generator;
 `tests/` pytest; `signoff/` the sign-off configuration, its locked limits and the pending list; `doc/` the
 review table, design notes and design-review cases.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (SPICE netlists with estimated wire loads; no layout is extracted), from one
+`.ci/run` (`make test`, `signoff run signoff/kalm_rail.toml`) on a clean clone of commit 77c5d43,
+2026-12-25, which ended SIGNOFF OPEN. "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over the three
+locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast, 1.98 V, 105 C), the loads and capacitances
+each row sets, and its mismatch samples. Per-corner figures are read from that run's logs.
+
+| Row | Limit | Typical (schematic) | Worst (schematic) | Status |
+|---|---|---|---|---|
+| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.61-999.64 mV | 999.56 mV, ss_cold | met |
+| 1: output 0-10 mA, 20 mismatch samples | 990-1010 mV | 993.54-1004.21 mV | 993.15 / 1004.41 mV, ss_cold | met |
+| 1: boost current at rest, 20 samples | at most 1 uA | 3.7e-10 uA | 2.0e-7 uA, ff_hot | met |
+| Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 619.0 mV | 501.6 mV, ss_cold | met |
+| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 101.1 mV (100 pF) | 137.7 mV, ff_hot 100 pF | met |
+| 2: overshoot, 10 -> 0 mA in 100 ns | at most 150 mV | 111.5 mV (100 pF) | 144.9 mV, ff_hot 500 pF | met |
+| 2: boost conduction after the output recovers to 1% | 0 ns | 0 ns | 30.4 ns, ff_hot 500 pF | missed at the corners, listed |
+| 2 (stretch): undershoot | at most 100 mV | 101.1 mV | 137.7 mV, ff_hot 100 pF | stretch, missed |
+| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 59.7 deg | 47.0 deg, ss_cold 100 pF 100 uA | met |
+| 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.48 dB | 46.30 dB, ff_hot | met |
+| 4 (stretch): PSR at 1 MHz, 10 mA | at least 20 dB | 8.28 dB | 7.70 dB, ff_hot 500 pF | stretch, missed |
+| 5: quiescent current, no load (comparator 12.73 uA of it) | at most 60 uA | 49.58 uA | binds at typical | met |
+| 6: start-up settling to 1% | at most 100 us | 12.38 us | 12.38 us, tt | met |
+| 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
+| 7: comparator trip after calibration, 20 samples | 962-978 mV | 968.19-969.53 mV | 967.98 mV, ss_cold | met |
+| 7: trip with the code found at the other end of -40 to 105 C | 962-978 mV | 965.14-968.87 mV | 965.14 mV | met (tt process) |
+| Comparator delay, threshold to COMP_N, 4 and 8 mV/ns | at most 6 ns | 3.70 ns | 4.64 ns, ss_cold | met |
+| Start-up peak, 0 / 10 mA, 100 / 500 pF; VREF late | at most 1050 mV | 1034.7 mV; 1014.4 mV | 1046.0 mV, ff_hot 500 pF 10 mA | met |
+| Peak after CAL_DONE, 6 samples | at most 1010 mV | 1003.4 mV | 1003.4 mV, tt | met |
+| Boost firings, 0 -> 10 mA edge | at most 1 | 3 (100 pF), 2 (500 pF) | 5, ss_cold 100 pF | missed, listed |
+| Gate pulled down within the 10 -> 0 mA edge (105 C) | at least 200 mV | (binds at ff_hot) | 55.0 mV, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing | at least 150 kHz | 138 kHz (500 pF, no load) | 131.8 kHz, ff_hot 500 pF | missed, listed |
+| Output with CLK stopped, 0 and 10 mA | 990-1010 mV | 999.61-999.64 mV | 999.56 mV, ss_cold | met |
+| 0 -> 10 mA during calibration, boost off | at most 150 mV | 229.2 mV | 306.1 mV, ff_hot | missed, listed (power-good is CAL_DONE) |
+
+The review table of the design review's findings DR1-DR10, with every figure at typical, is in
+doc/review.md; every row not met, and every part not built yet (the Verilog-A model, the logic's bench
+and flow, the layout, the planted faults), is on signoff/pending.
 
 ## Commands
 
@@ -55,4 +92,5 @@ the SKY130 kit under $PDK_ROOT, and `signoff`.
 The project needs the sign-off tool `signoff` (`signoff help`): it runs the benches at the locked corners
 and mismatch samples and holds each figure to the specification's rows. Only its last line, SIGNOFF PASS,
 is signed off; SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which CI prints.
-SIGNOFF_WALL_TIME
+The whole `signoff run signoff/kalm_rail.toml` (9 benches, 3 corners, mismatch samples; 8 cores, one
+thread a ngspice run) took 535 s of wall time in the CI run above.
