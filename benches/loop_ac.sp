@@ -75,7 +75,11 @@ while k < n
   let a = mag[k-1]
   let b = mag[k]
   if ((a >= 0) and (b < 0)) or ((a < 0) and (b >= 0))
-    let p = ph[k]
+*   the crossing lies between the two points: frequency and phase interpolated linearly in dB against
+*   log f (taking the later point alone would read the frequency up to one step, 4.7 %, high)
+    let fr = a/(a - b)
+    let fx = exp(ln(f[k-1]) + fr*(ln(f[k]) - ln(f[k-1])))
+    let p = ph[k-1] + fr*(ph[k] - ph[k-1])
     while p > 180
       let p = p - 360
     end
@@ -84,22 +88,28 @@ while k < n
     end
     let pmk = 180 - abs(p)
     if ncross = 0
-      let f_first = f[k]
+      let f_first = fx
     end
     let ncross = ncross + 1
     if pmk < pm_min
       let pm_min = pmk
-      let f_pm = f[k]
+      let f_pm = fx
     end
   end
   let pa = ph[k-1]
   let pb = ph[k]
   let ma = floor((pa + 180)/360)
   let mb = floor((pb + 180)/360)
-  if (ma ne mb) and (b < 0)
-    let ngm = ngm + 1
-    if -b < gm_min
-      let gm_min = -b
+  if ma ne mb
+*   |T| where the phase crosses -180 degrees (mod 360), interpolated between the two points alike
+    let pbd = 360*max(ma, mb) - 180
+    let fg = (pbd - pa)/(pb - pa)
+    let mx = a + fg*(b - a)
+    if mx < 0
+      let ngm = ngm + 1
+      if -mx < gm_min
+        let gm_min = -mx
+      end
     end
   end
   let k = k + 1

@@ -1,20 +1,18 @@
 trip: comparator trip point after the start-up calibration, and before it (row 7)
 * Plain ngspice deck. Divider, comparator, trim DAC and bias, with the trim logic (rtl/trim_sar.sv,
 * Verilator in d_cosim, through benches/inc/trim_logic.sp; build it with make cosim).
-* Sources: VIN {vdd} through 0.5 Ohm; VREF 1.000 V through 1 kOhm; IBIAS 1 uA with 10 MOhm across;
-* CLK 1 MHz and RST_N (released at 2 us) with 2 ns edges into the logic's bridges; VOUT from a source
-* through 100 Ohm (the bias block's 25 uA bleed hangs on it, as in the regulator).
+* Sources, the trim logic and the mux onto the blocks' logic inputs: benches/inc/trip_sources.sp, shared
+* with benches/trip_reuse.sp (VOUT from a source through 100 Ohm; the bias block's 25 uA bleed hangs on it,
+* as in the regulator).
 * Run 1 (held = 0): the logic drives CAL_EN, BOOST_EN and TRIM; the search ends near 38 us, then VOUT
 *   steps to 985 mV and ramps down at 1 mV/us; trip_mv is VOUT where COMP_N falls through VIN/2 (the
 *   boost's threshold; COMP's crossing is printed as trip_comp_mv). final_code is the code left by the
 *   search, comp_toggles the number of COMP edges while CAL_EN is high, search_ok = 1 if the code is
-*   neither 0 nor 31 and COMP toggled; icomp_cal_ua the comparator's supply current (trim DAC's 1.3 uA
+*   neither 0 nor 31 and COMP toggled; icomp_cal_ua the comparator's supply current (trim DAC's 1.55 uA
 *   included) while the last bit is held, inputs on TAP: the starved inverters keep it near the rest value.
 * Run 2 (held = 1, after alterparam and reset, same mismatch sample): the logic's outputs are taken off
 *   the blocks (1 GOhm) and logic levels are held on them (CAL_EN = 0, BOOST_EN = 1, TRIM = 10000, through
 *   10 Ohm); VOUT ramps from 995 to 945 mV at 1 mV/us; trip_untrimmed_mv as trip_mv.
-* The mux resistors sit on logic inputs (gates of the blocks' input inverters), never between analog
-* blocks.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/ref_divider.sp
@@ -22,43 +20,9 @@ trip: comparator trip point after the start-up calibration, and before it (row 7
 .include ../ip/trim_dac.sp
 .include $ROOT/benches/inc/trim_logic.sp
 .param vdd=1.8 held=0
-.param rlog={held > 0 ? 1e9 : 10} rhold={held > 0 ? 10 : 1e9}
-* run 1: calibrate, then 1.000 -> 0.985 V (42-44 us) and 0.985 -> 0.955 V (44-74 us)
-* run 2: 1.000 -> 0.995 V (2-3 us) and 0.995 -> 0.945 V (3-53 us)
-.param t1={held > 0 ? 2u : 42u} t2={held > 0 ? 3u : 44u} v2={held > 0 ? 0.995 : 0.985}
-.param t3={held > 0 ? 53u : 74u} v3={held > 0 ? 0.945 : 0.955} tstop={held > 0 ? 54u : 75u}
-vsup vs 0 {vdd}
-rsup vs VIN 0.5
-vref vr 0 1.0
-rref vr VREF 1k
-ibias VIN IBIAS 1u
-ribias VIN IBIAS 10meg
-vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-rclk ck CLK 1k
-vrst rs 0 pwl(0 0 2u 0 2.002u {vdd})
-rrst rs RST_N 1k
-vo vo0 0 pwl(0 1.0 {t1} 1.0 {t2} {v2} {t3} {v3})
-ro vo0 VOUT 100
-xlogic VIN 0 CLK RST_N COMP CAL_DONE LBEN LCAL L4 L3 L2 L1 L0 trim_logic
-* logic outputs onto the blocks' logic inputs (run 1), or held levels (run 2)
-rmc LCAL CAL_EN {rlog}
-rmb LBEN BOOST_EN {rlog}
-rm4 L4 T4 {rlog}
-rm3 L3 T3 {rlog}
-rm2 L2 T2 {rlog}
-rm1 L1 T1 {rlog}
-rm0 L0 T0 {rlog}
-vhc hc 0 0
-vhb hb 0 {vdd}
-vh4 h4 0 {vdd}
-vhl hl 0 0
-rhc hc CAL_EN {rhold}
-rhb hb BOOST_EN {rhold}
-rh4 h4 T4 {rhold}
-rh3 hl T3 {rhold}
-rh2 hl T2 {rhold}
-rh1 hl T1 {rhold}
-rh0 hl T0 {rhold}
+* run 2 holds TRIM = 10000
+.param hold4={vdd} hold3=0 hold2=0 hold1=0 hold0=0
+.include $ROOT/benches/inc/trip_sources.sp
 xbias VIN 0 IBIAS VOUT NB PB BIAS_OK bias
 xdiv VREF 0 TAP ref_divider
 * the comparator's supply through an ammeter, for its current while the search parks it on the trip point

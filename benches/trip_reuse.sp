@@ -1,6 +1,6 @@
 trip_reuse: a trim code found cold, used hot without a reset, and the reverse (review case for row 7)
 * Plain ngspice deck; the circuit of benches/trip.sp (divider, comparator, trim DAC, bias, trim logic in
-* d_cosim through benches/inc/trim_logic.sp; build it with make cosim), the same sources.
+* d_cosim through benches/inc/trim_logic.sp; build it with make cosim), the same sources (benches/inc/trip_sources.sp).
 * The review's failing case: calibrate at -40 C, the chip warms to 105 C with no new calibration. The
 * trim must correct the same input-referred offset at both ends, so the trip must stay in its window.
 * Run 1: -40 C, the logic calibrates (41 us); its final code is read (code_cold).
@@ -18,46 +18,9 @@ trip_reuse: a trim code found cold, used hot without a reset, and the reverse (r
 .include ../ip/trim_dac.sp
 .include $ROOT/benches/inc/trim_logic.sp
 .param vdd=1.8 held=0
-.param rlog={held > 0 ? 1e9 : 10} rhold={held > 0 ? 10 : 1e9}
-* calibrating runs (held = 0) stop at 41 us, VOUT at 1.000 V; measuring runs (held = 1):
-* 1.000 -> 0.995 V (2-3 us) and 0.995 -> 0.945 V (3-53 us)
-.param t1={held > 0 ? 2u : 42u} t2={held > 0 ? 3u : 44u} v2={held > 0 ? 0.995 : 0.985}
-.param t3={held > 0 ? 53u : 74u} v3={held > 0 ? 0.945 : 0.955} tstop={held > 0 ? 54u : 75u}
-vsup vs 0 {vdd}
-rsup vs VIN 0.5
-vref vr 0 1.0
-rref vr VREF 1k
-ibias VIN IBIAS 1u
-ribias VIN IBIAS 10meg
-vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-rclk ck CLK 1k
-vrst rs 0 pwl(0 0 2u 0 2.002u {vdd})
-rrst rs RST_N 1k
-vo vo0 0 pwl(0 1.0 {t1} 1.0 {t2} {v2} {t3} {v3})
-ro vo0 VOUT 100
-xlogic VIN 0 CLK RST_N COMP CAL_DONE LBEN LCAL L4 L3 L2 L1 L0 trim_logic
-* logic outputs onto the blocks' logic inputs (calibration runs), or held levels (measuring runs)
-rmc LCAL CAL_EN {rlog}
-rmb LBEN BOOST_EN {rlog}
-rm4 L4 T4 {rlog}
-rm3 L3 T3 {rlog}
-rm2 L2 T2 {rlog}
-rm1 L1 T1 {rlog}
-rm0 L0 T0 {rlog}
-vhc hc 0 0
-vhb hb 0 {vdd}
-vh4 h4 0 0
-vh3 h3 0 0
-vh2 h2 0 0
-vh1 h1 0 0
-vh0 h0 0 0
-rhc hc CAL_EN {rhold}
-rhb hb BOOST_EN {rhold}
-rh4 h4 T4 {rhold}
-rh3 h3 T3 {rhold}
-rh2 h2 T2 {rhold}
-rh1 h1 T1 {rhold}
-rh0 h0 T0 {rhold}
+* the measuring runs set the held code with alter vh4..vh0
+.param hold4=0 hold3=0 hold2=0 hold1=0 hold0=0
+.include $ROOT/benches/inc/trip_sources.sp
 xbias VIN 0 IBIAS VOUT NB PB BIAS_OK bias
 xdiv VREF 0 TAP ref_divider
 xcmp VIN 0 VOUT TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N comparator

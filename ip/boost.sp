@@ -2,11 +2,12 @@
 * COMP_N low (the comparator fires and BOOST_EN is high) closes xmsw: xmlim, a PB mirror, sources I_b into
 * GATE. In the same moment xmswr closes a replica branch, xmlr (the same PB mirror at 3/4 of xmlim's width),
 * whose current an NMOS mirror (xmnd, xmnc) sinks from CCN (the Rz-Cc node of ea_cs). With CCN held, Cc hangs
-* on GATE, so the gate node is C_gate + Cc and CCN must give up Cc / (Cc + C_gate) of I_b (0.84 with Cc = 8
-* pF and C_gate near 1.5 pF): Cc's charge then moves with the gate, OUT1 and the common-source stage's
-* current stay where they were, and the lift is kept when the boost releases (the hand-over).
+* on GATE, so the gate node is C_gate + Cc and CCN must give up Cc / (Cc + C_gate) of I_b (0.78 with Cc = 8
+* pF and C_gate near 2.2 pF, see ea_cs): Cc's charge then moves with the gate, OUT1 and the common-source
+* stage's current stay where they were, and the lift is kept when the boost releases (the hand-over).
 * The CCN sink is a copy of the PMOS that feeds the gate, not an NB mirror, so the ratio holds over corners;
-* it is set at 3/4, below 0.84, because a CCN sink larger than that ratio pulls GATE down through Cc.
+* it is set at 3/4, below 0.78 (0.82 at no load, where the pass array's capacitance is least), because a
+* CCN sink larger than that ratio pulls GATE down through Cc.
 *   xmlim pfet_01v8 W=60 L=1 from PB: about 93 uA at tt (load_step ibpk); L = 1 for a small drain
 *   node, whose charge at VIN dumps into GATE as the switch closes.
 *   xmsw, xmswr pfet_01v8 W=20 / 15, L=0.5: switches, fully on at Vsg = VIN when fired; standard threshold,

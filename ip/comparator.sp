@@ -4,7 +4,7 @@
 * Ports:
 *   VIN VSS       supply (1.62-1.98 V) and ground
 *   VOUT          the regulator's sense line (INP in operation; also the speed-up capacitor's top plate)
-*   TAP           the threshold from ref_divider (about 63 kOhm source resistance)
+*   TAP           the threshold from ref_divider (about 61 kOhm source resistance)
 *   CAL_EN BOOST_EN   logic levels from the trim logic's bridges; each goes into a transistor inverter first
 *   NB PB         bias gates from bias.sp (nfet_01v8 W=2 L=4 and pfet_01v8 W=4 L=4 units at 1 uA)
 *   IA IB         the input pair's source nodes: trim_dac sinks its steered currents here (see below)
@@ -41,7 +41,7 @@
 *   xcs1 MIM 16 x 16 um (0.53 pF) from IA to VSS: holds M1's source on the same edges, so M1 works without
 *     its degeneration there (about 1.8 x the DC transconductance). With xcc: 8.7 -> 6.1 ns in the first cut.
 *   xctap MIM 20 x 20 um (0.82 pF) on TAP: the edge at IB couples through M2's gate capacitance into TAP
-*     (63 kOhm); without it TAP dipped 4 mV on a 4 mV/ns ramp and the delay grew by 0.8 ns. Its 50 ns time
+*     (61 kOhm); without it TAP dipped 4 mV on a 4 mV/ns ramp and the delay grew by 0.8 ns. Its 50 ns time
 *     constant is far below the trim logic's 1 us per step.
 * Stage 2: NMOS pair, lvt PMOS loads with a resistive common-mode average.
 *   xmt2a-f tail: 6 NB units (nfet_01v8 W=2 L=4, 6.7 uA), separate devices so that each side's 3 units
@@ -65,8 +65,9 @@
 *   xmi1*: lvt PMOS W=1.12 L=1 on Y under a PB-gated starving pfet_01v8 W=4 L=0.5 (some uA, the fire
 *     direction), NMOS pull-down under an NB unit (nfet_01v8 W=2 L=4, 1.1 uA). The NMOS starving device
 *     bounds the crowbar current to 1.1 uA while Y sits at the trip level (calibration parks the comparator
-*     there). The PMOS is a replica of xm7/xm8 at their current density (1 NB unit in W = 1.12 against 3
-*     units in W = 4, same L), so the inverter's threshold is Y's balanced level: systematic offset -0.2 mV
+*     there). The PMOS is a replica of xm7/xm8 (lvt, same L) near their current density, so the
+*     inverter's threshold is Y's balanced level: 1.09 uA in W = 1.12 against 3.35 uA in W = 4 (op at tt,
+*     INP at the trip), 1.16 x theirs; with it the systematic offset is -0.2 mV
 *     at tt, within 0.5 mV from -40 to 105 C (+2.2 mV at ss, -40 C; the search takes it out).
 *   xmia*: starved inverter Z1 -> Z2, NB-gated nfet_01v8 W=2 L=0.15 (about 5 uA, also the fire edge's
 *     pull-down) and PB-gated pfet_01v8 W=0.42 L=0.15; a minimum NMOS starver (0.6 uA) made Z2's fall the
@@ -90,6 +91,8 @@
 * BOOST_EN -> xmb1 (BENB) -> xmb2 (BENP).
 * Supply at rest (INP = 1.000 V, 30 mV above the trip, 27 C): 12.7 uA, trim_dac's 1.55 uA included (it
 *   flows through the pair); spec 14 uA. Delay: see benches/comp_delay.sp.
+* Logic inputs, phase generator and output gates: nfet_01v8 W=0.42 L=0.15 (minimum) with pfet_01v8 twice as
+*   wide for even edges; they switch at the logic's 1 us steps or drive one gate, so nothing larger is needed.
 * Drain/source areas: W x 0.29 um diffusion, perimeter 2(W + 0.29) um, on every device.
 .subckt comparator VIN VSS VOUT TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N
 * --- logic inputs: transistor inverters first

@@ -4,15 +4,19 @@
 * port: the boost and the overshoot detector put their hand-over charge (Cc times the gate's jump) straight
 * into CCN, not through Rz, so that OUT1 and this stage's current stay where they were.
 *   Cc = 8 pF MIM (w = l = 62.3 um at 2.06 fF/um2): gm_ota / (2 pi Cc) = 205 kHz at tt (floor 150 kHz).
+*   The loop itself crosses lower, 138-151 kHz at tt (loop_ac), as the follower passes less than all of
+*   the gate's swing to VOUT (body effect); the floor on the loop's crossing is missed and listed.
 *   Rz: the rule 1/gm_cs + 1/(2 pi 280 kHz Cc) = 95 kOhm puts a left-half-plane zero on the no-load follower
 *   pole (25 uA bleed into 500 pF, 250-290 kHz), but at 100 uA and 100 pF, where that pole has moved to
-*   ~5 MHz, the zero lifted |T| back above 1 into the MHz range (phase margin 38.6 deg at tt). Rz = 55 kOhm
-*   (res_high_po_0p35 l = 50 um) moves the zero to about 460 kHz: 60 deg there at tt, and still 59 deg
-*   at ff_hot, no load, 500 pF.
+*   ~5 MHz, the zero lifted |T| back above 1 into the MHz range (phase margin 38.6 deg at tt). Rz =
+*   res_high_po_0p35 l = 50 um, 50.7 kOhm at tt (op run), moves the zero, 1/(2 pi Cc (Rz - 1/gm_cs)),
+*   to about 0.74 MHz: 63.0 deg there at tt, 63.2 deg at ff_hot, no load, 500 pF, and 47.4 deg at
+*   ss_cold, 100 uA, 100 pF, the worst (loop_ac, crossings interpolated).
 * Stage: pfet_01v8_lvt W=20 L=4 at 5 uA, the same current density as the OTA's mirror load (W=4 L=4 at
 *   1 uA), so the OTA's output sits where its mirror does (no systematic offset); gm = 42 uS, gate pole
-*   gm_cs / C_gate (about 3 pF with wires) near 2 MHz. The sink is 1 uA here (xmsk) plus the detector's
-*   4 uA mirror on GATE (os_detector).
+*   gm_cs / C_gate near 3 MHz: C_gate about 2.2 pF, the pass array's 1.3-1.9 pF (AC run at tt, VOUT held,
+*   0 to 10 mA) with 0.35 pF of wire, more with the drains on GATE. The sink is 1 uA here (xmsk) plus
+*   the detector's 4 uA mirror on GATE (os_detector).
 * Start-up hold (until BIAS_OK rises, from the bias block; never from RST_N): xmhg pulls GATE to VSS and
 *   xmho pulls OUT1 to VIN, so that GATE does not ride up with VIN through Cc before bias and VREF arrive.
 *   BIAS_OK is inverted here (xmi*) to HOLD.

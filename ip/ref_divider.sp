@@ -1,11 +1,11 @@
 * ref_divider: the comparator's threshold, TAP = 0.97 VREF. Hand-written.
 * 100 equal res_high_po_0p35 units in one string: 3 between VREF and TAP, 97 between TAP and VSS,
 * so the ratio is set by counting equal units, not by a drawn ratio of lengths.
-*   unit l = 20 um: about 21.8 kOhm (1.09 kOhm/um at tt), string about 2.2 MOhm, 0.46 uA from VREF
-*   (spec: at least 1 MOhm, at most 1 uA). The long unit also keeps the head resistance (about 0.7 kOhm,
-*   its own mismatch 10% sigma) to 3% of the unit: per-unit sigma about 0.85% (body 2.06%/sqrt(w l) and
-*   head), so the ratio's sigma is about 0.03 x 0.97 x 0.85% / sqrt(3) of VREF, near 0.14 mV (spec 0.5 mV).
-*   TAP's source resistance is 3 x 97 / 100 units, about 63 kOhm; the comparator's INN and, while
+*   unit l = 20 um: 20.9 kOhm at tt (op run; 1.0 kOhm/um and about 1 kOhm of heads), string about
+*   2.1 MOhm, 0.48 uA from VREF (spec: at least 1 MOhm, at most 1 uA). The long unit also keeps the heads
+*   (their own mismatch 10% sigma) to 5% of the unit: per-unit sigma about 0.9% (body 2.06%/sqrt(w l) and
+*   heads), so the ratio's sigma is about 0.03 x 0.97 x 0.9% / sqrt(3) of VREF, near 0.15 mV (spec 0.5 mV).
+*   TAP's source resistance is 3 x 97 / 100 units, about 61 kOhm; the comparator's INN and, while
 *   calibrating, its INP are gates, so no DC current is taken from TAP.
 *   The units' substrate terminal (their poly-to-substrate capacitance) is VSS.
 .subckt ref_divider VREF VSS TAP

@@ -68,7 +68,8 @@ they say so.
   that pole has moved to ~5 MHz, and above the zero the main loop's gain stays flat near 1 until the gate
   pole. The loop bench's first version also wrapped the phase wrongly (a crossing with +5 deg read -175
   deg of margin); it now takes 180 deg less the distance of the phase from +-180.
-- Fix: Rz = 55 kOhm (zero near 460 kHz); smallest margin 59.7 deg at tt, 47 deg at ss_cold.
+- Fix: Rz = res_high_po_0p35 l = 50 um (written as 55 kOhm at first; 50.7 kOhm at tt by an op run, zero
+  near 0.74 MHz); smallest margin 59.7 deg at tt, 47 deg at ss_cold (63.0 and 47.4 deg interpolated).
 
 ## The detector's own loop had too little margin
 - Seen: loop_ac broken in the sense line, tt, 100 uA, 100 pF: 33 deg at 7.2 MHz with the detector at
@@ -76,7 +77,8 @@ they say so.
 - Cause: the detector's small-signal loop gain is k C2 / C_gate,eff (about 2) and its diode pole is
   gm_D / C2; their product is fixed by the gate sink's idle current, so that loop crosses in the MHz range
   with the follower's pole near it. A series resistor with C2 made it worse (24 deg).
-- Fix: k = 6 with 0.66 uA in the diode and C2 = 3 pF; with Rz above: 59.7 deg at tt, 47 deg at ss_cold;
+- Fix: k = 6 with about 0.5 uA in the diode (0.52 uA, op at tt) and C2 = 3 pF; with Rz above: 59.7 deg at
+  tt, 47 deg at ss_cold (63.0 and 47.4 deg once the loop bench interpolates its crossings, see below);
   overshoot 111 mV at tt and 145 mV at ff_hot (100 pF, limit 150 mV).
 
 ## Comparator, trim DAC and divider (first cut)
@@ -109,3 +111,12 @@ Each found on the comparator's own benches (comp_delay, trip, trip_reuse) at tt 
 - Cause: a transient saves no branch current for an independent current source; i(name) exists only for
   voltage sources (and inductors).
 - Fix: the step's current source hangs from VOUT through a 0 V ammeter, and the bench reads the ammeter.
+
+## The loop bench read each crossing at the sample after it
+- Seen: at a design-review reading of benches/loop_ac.sp, the unity-gain frequency and the phase were
+  taken at the first AC point past the crossing (50 points a decade, 4.7 % apart): the frequency read up
+  to 4.7 % high, an error towards passing the 150 kHz floor (151.4 kHz at tt, 100 pF, no load).
+- Cause: the crossing search stored f[k] and ph[k] of the point after the sign change of |T| in dB.
+- Fix: frequency and phase (and |T| at the -180 deg crossing) interpolated between the two points,
+  linearly in dB against log f. At tt, 100 pF, no load: 150.3 kHz; the floor row now misses at tt too
+  (148.6 kHz at 10 mA); smallest margin 63.0 deg at tt, 47.4 deg at ss_cold (signoff sim loop_ac, schematic).
