@@ -40,7 +40,7 @@ review table, design notes and design-review cases.
 ## Results
 
 Figures from the schematic (SPICE netlists with estimated wire loads; no layout is extracted), from one
-`.ci/run` (`make test`, `signoff run signoff/kalm_rail.toml`) on a clean clone of commit 77c5d43,
+`.ci/run` (`make test`, `signoff run signoff/kalm_rail.toml`) on a clean clone of commit 129197b,
 2026-12-25, which ended SIGNOFF OPEN. "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over the three
 locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast, 1.98 V, 105 C), the loads and capacitances
 each row sets, and its mismatch samples. Per-corner figures are read from that run's logs.
@@ -55,7 +55,7 @@ each row sets, and its mismatch samples. Per-corner figures are read from that r
 | 2: overshoot, 10 -> 0 mA in 100 ns | at most 150 mV | 111.5 mV (100 pF) | 144.9 mV, ff_hot 500 pF | met |
 | 2: boost conduction after the output recovers to 1% | 0 ns | 0 ns | 30.4 ns, ff_hot 500 pF | missed at the corners, listed |
 | 2 (stretch): undershoot | at most 100 mV | 101.1 mV | 137.7 mV, ff_hot 100 pF | stretch, missed |
-| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 59.7 deg | 47.0 deg, ss_cold 100 pF 100 uA | met |
+| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 63.0 deg | 47.4 deg, ss_cold 100 pF 100 uA | met |
 | 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.48 dB | 46.30 dB, ff_hot | met |
 | 4 (stretch): PSR at 1 MHz, 10 mA | at least 20 dB | 8.28 dB | 7.70 dB, ff_hot 500 pF | stretch, missed |
 | 5: quiescent current, no load (comparator 12.73 uA of it) | at most 60 uA | 49.58 uA | binds at typical | met |
@@ -68,7 +68,7 @@ each row sets, and its mismatch samples. Per-corner figures are read from that r
 | Peak after CAL_DONE, 6 samples | at most 1010 mV | 1003.4 mV | 1003.4 mV, tt | met |
 | Boost firings, 0 -> 10 mA edge | at most 1 | 3 (100 pF), 2 (500 pF) | 5, ss_cold 100 pF | missed, listed |
 | Gate pulled down within the 10 -> 0 mA edge (105 C) | at least 200 mV | (binds at ff_hot) | 55.0 mV, ff_hot 500 pF | missed, listed |
-| First unity-gain crossing | at least 150 kHz | 138 kHz (500 pF, no load) | 131.8 kHz, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing, every load and capacitance of row 3 | at least 150 kHz | 138.0-151.4 kHz | 128.2 kHz, ff_hot 500 pF no load | missed, listed |
 | Output with CLK stopped, 0 and 10 mA | 990-1010 mV | 999.61-999.64 mV | 999.56 mV, ss_cold | met |
 | 0 -> 10 mA during calibration, boost off | at most 150 mV | 229.2 mV | 306.1 mV, ff_hot | missed, listed (power-good is CAL_DONE) |
 
@@ -93,4 +93,4 @@ The project needs the sign-off tool `signoff` (`signoff help`): it runs the benc
 and mismatch samples and holds each figure to the specification's rows. Only its last line, SIGNOFF PASS,
 is signed off; SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which CI prints.
 The whole `signoff run signoff/kalm_rail.toml` (9 benches, 3 corners, mismatch samples; 8 cores, one
-thread a ngspice run) took 535 s of wall time in the CI run above.
+thread a ngspice run) took 481 s of wall time in the CI run above.

@@ -17,7 +17,7 @@ another corner, listed), **listed miss** (missed at typical too, listed), **not 
 | DR2 | Nothing bounds the boost's charge per firing | load_step: boost charge per firing; dr2_small_step_release, dr2_small_step_overshoot (0 -> 1 mA, 500 pF) | charge per firing 1.11 pC (100 pF), 1.60 pC (500 pF); 0 -> 1 mA into 500 pF: 1 firing, 1.60 pC, 0 ns after recovery, overshoot 56.5 mV | open for the corners: dr2_small_step_release 12.9 ns at ss_cold; dr2_small_step_overshoot closed (75.6 mV worst, ff_hot) |
 | DR3 | The undershoot budget ignored the follower's curve | comp_delay: comp_delay row; load_step: r2_undershoot | threshold to COMP_N falling 3.70 ns (8 mV/ns ramp); undershoot 101.1 mV at 100 pF | closed: comp_delay 4.64 ns worst (ss_cold) against 6 ns; r2_undershoot 137.7 mV worst (ff_hot 100 pF) against 150 mV; the 100 mV stretch is missed |
 | DR4 | The overshoot detector could not reach its budget | detector bench (pull-down against overshoot); load_step: r2_overshoot, dr4_gate_pull (ff_hot) | detector sink on GATE 3.90 uA idle, 5.64 / 7.83 / 13.48 / 20.47 uA at +25 / 50 / 100 / 150 mV; overshoot 111.5 mV (100 pF); gate pulled 58.3 mV within the edge (100 pF) | listed miss: dr4_gate_pull 55.0-60.4 mV at ff_hot against 200 mV; r2_overshoot closed (144.9 mV worst, ff_hot 500 pF) |
-| DR5 | PSR at 1 kHz pinned to the bandwidth ceiling | psr: r4_psr_1k; loop_ac: r3_phase_margin, unity-gain frequency | PSR at 1 kHz 46.48 dB; first unity-gain crossing 151 kHz (100 pF, no load), 138 kHz (500 pF, no load); phase margin 59.7 deg worst (100 pF, 100 uA) | r4_psr_1k and r3_phase_margin closed (46.30 dB, 47.0 deg worst); listed miss: dr5_ugf_floor 131.8 kHz worst (ff_hot 500 pF, no load) against 150 kHz |
+| DR5 | PSR at 1 kHz pinned to the bandwidth ceiling | psr: r4_psr_1k; loop_ac: r3_phase_margin, unity-gain frequency | PSR at 1 kHz 46.48 dB; first unity-gain crossing 138.0-151.4 kHz over the loads and capacitances of row 3 (150.3 kHz at 100 pF, no load; 138.0 kHz at 500 pF, no load; 148.6 kHz at 10 mA); phase margin 63.0 deg worst (100 pF, 100 uA) | r4_psr_1k and r3_phase_margin closed (46.30 dB, 47.4 deg worst); listed miss: dr5_ugf_floor 128.2 kHz worst (ff_hot 500 pF, no load) against 150 kHz |
 | DR6 | Iq measured with the comparator at its trip point | iq: r5_iq and the comparator's share; comp_delay: comp_iq; startup: supply current during calibration | Iq 49.58 uA with the comparator's share 12.73 uA; supply current during calibration 50.7 uA | closed (r5_iq and comp_iq bind at typical) |
 | DR7 | The output overshoots at every power-up | startup: dr7_startup_peak (0 and 10 mA, 100 and 500 pF), dr7_vref_late_peak (VREF from 20 us) | start-up peak 1019.9 mV (no load) to 1034.7 mV (10 mA, 500 pF); VREF from 20 us: 1014.4 mV | closed: 1046.0 mV worst (ff_hot, 500 pF, 10 mA), VREF late 1026.2 mV worst (ff_hot), both against 1050 mV |
 | DR8 | Leaving calibration fired the boost | startup over 6 mismatch samples: dr8_peak_after_cal, boost charge after CAL_DONE | peak after CAL_DONE 994.3-1003.4 mV over the 6 samples (final codes 14-20); boost charge after CAL_DONE below 0.0001 pC | closed: dr8_peak_after_cal 1003.4 mV worst against 1010 mV |
@@ -28,7 +28,7 @@ another corner, listed), **listed miss** (missed at typical too, listed), **not 
 
 - The detector bench (benches/detector.sp) feeds no row, so `signoff run` does not run it; its figures
   come from `signoff sim signoff/kalm_rail.toml detector --corner C --samples 0` at each corner on commit
-  77c5d43 (schematic). Sink on GATE at idle and at +25 / 50 / 100 / 150 mV of overshoot: tt 3.90 uA,
+  77c5d43 (schematic; ip/os_detector.sp has changed in its comments only since). Sink on GATE at idle and at +25 / 50 / 100 / 150 mV of overshoot: tt 3.90 uA,
   5.64 / 7.83 / 13.48 / 20.47 uA; ss_cold 4.31 uA, 6.56 / 9.43 / 16.78 / 25.75 uA; ff_hot 3.59 uA,
   4.93 / 6.59 / 10.86 / 16.26 uA. Charge on GATE over a +100 mV step: 0.84 / 1.02 / 0.70 pC. Against Cc and
   the gate this pulls 55-60 mV in 100 ns, not the 0.2 V of the budget (dr4_gate_pull, listed).
@@ -46,7 +46,8 @@ another corner, listed), **listed miss** (missed at typical too, listed), **not 
 ## The run
 
 All figures except the detector's are from one `.ci/run` (`make test`) on a clean clone of commit
-77c5d43, on 2026-12-25: pytest 34 passed; `signoff run signoff/kalm_rail.toml` ended
-SIGNOFF OPEN (24 of 41 spec items passed, every failure on signoff/pending), wall time 535 s on this
+129197b, on 2026-12-25: pytest 34 passed; `signoff run signoff/kalm_rail.toml` ended
+SIGNOFF OPEN (24 of 41 spec items passed, every failure on signoff/pending), wall time 481 s on this
 machine's 8 cores. Per-corner figures were read from the run logs under build/signoff/kalm_rail/spec/.
-Later commits change documents and the wording of pending reasons only.
+The loop bench reads each unity-gain crossing interpolated between its AC points (design notes: the loop
+bench read each crossing at the sample after it). Later commits change documents only.
