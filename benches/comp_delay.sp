@@ -12,7 +12,7 @@ comp_delay: undershoot comparator, threshold crossing to COMP_N on a fast VOUT e
 *                 through VIN/2; delay_ns is the larger
 *   release_4_ns, release_8_ns   VOUT turns at 940 mV and rises at the same rate: time from VOUT
 *                 crossing trip_slow upward to COMP_N rising through VIN/2 (the boost's turn-off)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp

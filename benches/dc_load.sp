@@ -3,7 +3,7 @@ dc_load: kalm-rail output over 0 to 10 mA before trim, and the pass gate's headr
 * held as logic levels (into the blocks' input inverters, through 1 kOhm); DC sweep of the load.
 * Figures: vout_min_mv, vout_max_mv (row 1), boost_ua (largest boost current over the sweep, row 1: the
 * boost stays off), gate_headroom_mv (VIN minus the pass gate at 10 mA).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

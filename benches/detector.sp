@@ -6,7 +6,7 @@ detector: the overshoot detector alone, its pull-down current against the output
 * Figures: det_gate_idle_ua, det_ccn_idle_ua (currents into the detector at rest), det_gate_<N>mv_ua and
 * det_ccn_<N>mv_ua (their peaks during and after each rise of N mV), det_q_gate_100mv_pc (the charge taken
 * from GATE within the 100 ns of the 100 mV rise).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/os_detector.sp
 .param vdd=1.8 vg=0.9

@@ -5,7 +5,7 @@ iq: kalm-rail quiescent current at no load, in the operating state
 * iq_ua = I(VIN) + I(VREF); the 1 uA bias source and its 10 MOhm hang on VIN, so I(IBIAS) is inside I(VIN).
 * comp_share_ua: a copy of the comparator in the same state, on a supply of its own (its bias from a
 * copy of the bias block), with INP on this regulator's VOUT and INN on a divider copy: its supply current.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

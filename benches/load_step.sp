@@ -17,7 +17,7 @@ load_step: kalm-rail load steps 0 -> istep -> 0 with 100 ns edges, in the calibr
 * boost_q_per_firing_pc (the boost's charge on the rising edge over its firings there), and gate_pull_dn_mv
 * (the pass gate just before the falling edge, mean over 0.5 us, minus the gate at the edge's end: how far
 * the overshoot detector, with the loop, has pulled the gate down within the 100 ns edge).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

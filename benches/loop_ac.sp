@@ -11,7 +11,7 @@ loop_ac: kalm-rail loop gain, broken in the sense line (Tian's two-injection met
 * frequency of that crossing; ugf_first_hz, the first (lowest) crossing, the regulation loop's unity-gain
 * frequency (DR5: floor 150 kHz); crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
 * phase crosses -180 degrees with |T| below 1 (printed only when it does).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

@@ -3,7 +3,7 @@ psr: kalm-rail supply rejection at 10 mA
 * logic levels), 10 mA load, {cload}; AC of 1 V on the supply (behind its 0.5 Ohm). The logic levels ride
 * on VIN (their high level follows the supply) so the input inverters see no supply-to-input signal.
 * Figures: psr_1k_db, psr_1m_db (row 4): -20 log10 |v(VOUT) / v(VIN source)|.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

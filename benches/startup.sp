@@ -15,7 +15,7 @@ startup: kalm-rail power-up with the trim logic in d_cosim
 *   istep_cal: a load step 0 -> istep_cal (100 ns edge) at tstep_cal, while the search runs (DR9, boost off),
 *   printing cal_step_undershoot_mv, the output's mean over the 0.5 us before the step minus its minimum
 *   over the 10 us after it (printed only when there is a step).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
 .include ../ip/ea_ota.sp

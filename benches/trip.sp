@@ -13,7 +13,7 @@ trip: comparator trip point after the start-up calibration, and before it (row 7
 * Run 2 (held = 1, after alterparam and reset, same mismatch sample): the logic's outputs are taken off
 *   the blocks (1 GOhm) and logic levels are held on them (CAL_EN = 0, BOOST_EN = 1, TRIM = 10000, through
 *   10 Ohm); VOUT ramps from 995 to 945 mV at 1 mV/us; trip_untrimmed_mv as trip_mv.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp

@@ -11,7 +11,7 @@ trip_reuse: a trim code found cold, used hot without a reset, and the reverse (r
 * Also printed: trip_hot_mv and trip_cold_mv, the trip at each temperature with its own code (runs 2/4
 *   are repeated with the own code), so that the shift due to the reuse alone is plain; and nb_cold_mv,
 *   nb_hot_mv, the bias diode's gate voltage in runs 1 and 3, which shows the temperature took effect.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp

@@ -7,13 +7,15 @@
 * 20 fF (a driver's output resistance into a cell input and its wire).
 * The trim logic's outputs drive transistor gates only (the COMP stand-in's gates).
 *
+* Each including deck loads the kit's models itself (ngspice expands $PDK_ROOT in a .lib line
+* of the top deck only, not in an included file).
+*
 * The .control section measures and prints one line that starts with "COSIM_RESULT"
 * and holds key=value pairs; the test reads only that line. A failed measurement leaves
 * its value at the sentinel -1, and the deck then prints "COSIM_ERROR ..." and quits with
 * exit code 3; a logic that is not running (CAL_EN low during reset: d_cosim could not load
 * the library) gives "COSIM_ERROR ..." and exit code 2.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../benches/inc/trim_logic.sp
 .param vdd=1.8
 .temp 27

@@ -11,6 +11,7 @@
 set num_threads=1
 .endc
 
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cosim_common.sp
 
 * pull-down: T4 in series with (T3 parallel with the stack T2-T1-T0); minimum nfets,

@@ -8,6 +8,7 @@
 set num_threads=1
 .endc
 
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cosim_common.sp
 
 vstuck compin 0 0
