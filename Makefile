@@ -4,6 +4,8 @@ PYTHON ?= python3
 export ROOT
 
 include mk/cosim.mk
+include mk/layout.mk
+include mk/sweeps.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -34,7 +36,7 @@ pass_array:
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim gds
 	@for c in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$c || exit 1; \

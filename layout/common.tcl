@@ -1,0 +1,236 @@
+# Shared layout procedures for the undershoot path
+
+# Start a new top cell (coordinates in um from here on)
+proc cell_begin {cell} {
+    drc off
+    units internal
+    snap internal
+    load $cell -silent
+    set ::top_cell $cell
+    puts "layout: drawing $cell"
+}
+
+# Convert a number of um to a Magic distance
+proc um {x} {
+    return [format "%.3fum" $x]
+}
+
+# Snap a coordinate to the 5 nm grid
+proc snap5 {x} {
+    return [expr {round($x * 200.0) / 200.0}]
+}
+
+# Set the box to a rectangle
+proc set_box {x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+# Read the box in um
+proc box_um {} {
+    set values {}
+    foreach v [box values] {
+        lappend values [expr {round([magic::i2u $v] * 1000) / 1000.0}]
+    }
+    return $values
+}
+
+# Paint a rectangle of one layer
+proc rect {layer x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Place a kit device from its generator, origin at x y; returns its box
+proc device {name gencell x y args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args]
+    load $::top_cell
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+    select cell $name
+    set bbox [box_um]
+    select clear
+    return $bbox
+}
+
+# Bounding box of a placed device in um
+proc device_box {name} {
+    select clear
+    select cell $name
+    set bbox [box_um]
+    select clear
+    return $bbox
+}
+
+# Draw a via1 array, metal1 and metal2 around it
+proc via1 {x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    sky130::via1_draw
+}
+
+# Draw a via2 array, metal2 and metal3 around it
+proc via2 {x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    sky130::via2_draw
+}
+
+# Draw a local-interconnect to metal1 contact
+proc viali {x0 y0 x1 y1} {
+    set_box $x0 $y0 $x1 $y1
+    paint viali
+    set_box [expr {$x0 - 0.03}] [expr {$y0 - 0.06}] [expr {$x1 + 0.03}] [expr {$y1 + 0.06}]
+    paint m1
+}
+
+# Draw a stack from metal1 to metal3 over one rectangle
+proc via_stack {x0 y0 x1 y1} {
+    via1 $x0 $y0 $x1 $y1
+    via2 $x0 $y0 $x1 $y1
+}
+
+# Draw a metal1 to metal3 stack centred on a point
+proc stack_at {x y} {
+    set x [snap5 $x]
+    set y [snap5 $y]
+    via_stack [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Draw a vertical metal3 riser from a pin to a metal2 track
+proc riser {x y_pin y_track} {
+    set x [snap5 $x]
+    set y_pin [snap5 $y_pin]
+    set y_track [snap5 $y_track]
+    set y0 [expr {min($y_pin, $y_track)}]
+    set y1 [expr {max($y_pin, $y_track)}]
+    rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+    via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
+}
+
+# Draw a horizontal metal2 track
+proc track {x0 x1 y} {
+    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+}
+
+# Bounding box in um of one layer's paint inside a rectangle of the current cell
+proc paint_box {layer x0 y0 x1 y1} {
+    select clear
+    set_box $x0 $y0 $x1 $y1
+    select area $layer
+    set values {}
+    foreach v [select bbox] {
+        lappend values [expr {round([magic::i2u $v] * 1000) / 1000.0}]
+    }
+    select clear
+    return $values
+}
+
+# Place a MOS with pins on metal3 stacks: S left, D right, G above, B below; returns {pin {x y} box {...}}
+proc mos {name gencell x y args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args botc 0 viagb 100]
+    set fingers [dict get $args nf]
+    set length [dict get $args l]
+    load $def
+    lassign [paint_box nmos,pmos -100 -100 100 100] cx0 cy0 cx1 cy1
+    set pad [paint_box metal1 $cx0 [expr {$cy1 + 0.01}] $cx1 [expr {$cy1 + 0.5}]]
+    set ring [paint_box metal1 $cx0 -100 $cx1 [expr {$cy0 - 0.01}]]
+    load $::top_cell
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    lassign [device_box $name] bx0 by0 bx1 by1
+    set xs [expr {$bx0 - 0.45}]
+    set xd [expr {$bx1 + 0.45}]
+
+    if {$fingers == 1} {
+        # Run source and drain out sideways
+        set ys [expr {$y + $cy0 + 0.13}]
+        set yd $ys
+        rect m1 [expr {$xs - 0.19}] [expr {$y + $cy0}] [expr {$x + $cx0 - 0.03}] [expr {$y + $cy0 + 0.26}]
+        rect m1 [expr {$x + $cx1 + 0.03}] [expr {$y + $cy0}] [expr {$xd + 0.19}] [expr {$y + $cy0 + 0.26}]
+    } else {
+        # Strap sources (even columns) low, drains (odd columns) high
+        set mid [expr {$y + ($cy0 + $cy1) / 2.0}]
+        set s0 [expr {$y + $cy0 + 0.1}]
+        set s1 [expr {$mid - 0.15}]
+        set d0 [expr {$mid + 0.15}]
+        set d1 [expr {$y + $cy1 - 0.1}]
+        set pitch [expr {$length + 0.29}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set xc [expr {$x + $cx0 - 0.145 + $k * $pitch}]
+            if {$k % 2 == 0} {
+                via1 [expr {$xc - 0.13}] [expr {$s0 + 0.05}] [expr {$xc + 0.13}] [expr {$s1 - 0.05}]
+                set last_s $xc
+            } else {
+                via1 [expr {$xc - 0.13}] [expr {$d0 + 0.05}] [expr {$xc + 0.13}] [expr {$d1 - 0.05}]
+                set last_d $xc
+            }
+        }
+        rect m2 [expr {$xs - 0.19}] $s0 [expr {$last_s + 0.18}] $s1
+        rect m2 [expr {$x + $cx0 - 0.145 + $pitch - 0.18}] $d0 [expr {$xd + 0.19}] $d1
+        set ys [expr {$s0 + 0.19}]
+        set yd [expr {$d1 - 0.19}]
+
+        # Join the gate pads
+        rect m1 [expr {$x + [lindex $pad 0]}] [expr {$y + [lindex $pad 1]}] \
+            [expr {$x + [lindex $pad 2]}] [expr {$y + [lindex $pad 3]}]
+    }
+    stack_at $xs $ys
+    stack_at $xd $yd
+
+    # Gate up past the ring
+    set xg [expr {$x + ([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
+    set yg [expr {$by1 + 0.45}]
+    rect m1 [expr {$xg - 0.13}] [expr {$y + [lindex $pad 1]}] [expr {$xg + 0.13}] [expr {$yg + 0.19}]
+    stack_at $xg $yg
+
+    # Body from the ring's bottom metal
+    set xb [expr {$bx0 + 0.35}]
+    set yb [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    stack_at $xb $yb
+
+    return [dict create S [list $xs $ys] D [list $xd $yd] G [list $xg $yg] B [list $xb $yb] \
+        box [list $bx0 $by0 $bx1 $by1]]
+}
+
+# Place a poly resistor with pins on metal3 stacks: P top end, N bottom end, B ring; returns like mos
+proc resistor {name gencell x y args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args viagb 100]
+    load $def
+    set top [paint_box metal1 -0.5 0.2 0.5 100]
+    set bottom [paint_box metal1 -0.5 -100 0.5 -0.2]
+    set ring [paint_box metal1 -0.5 -100 0.5 [expr {[lindex $bottom 1] - 0.01}]]
+    load $::top_cell
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    lassign [device_box $name] bx0 by0 bx1 by1
+    set yp [expr {$y + ([lindex $top 1] + [lindex $top 3]) / 2.0}]
+    set yn [expr {$y + ([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
+    set yb [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    stack_at [expr {$x - 0.7}] $yp
+    stack_at [expr {$x + 0.7}] $yn
+    stack_at [expr {$bx0 + 0.35}] $yb
+    return [dict create P [list [expr {$x - 0.7}] $yp] N [list [expr {$x + 0.7}] $yn] \
+        B [list [expr {$bx0 + 0.35}] $yb] box [list $bx0 $by0 $bx1 $by1]]
+}
+
+# Paint a labelled port on metal of the top cell
+proc pin {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    set_box $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# Write the top cell as GDS into build/gds
+proc cell_end {} {
+    set cell $::top_cell
+    load $cell
+    select top cell
+    set bbox [box_um]
+    puts "layout: $cell spans $bbox um"
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    puts "layout: wrote build/gds/$cell.gds"
+}
