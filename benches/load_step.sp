@@ -48,7 +48,7 @@ xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
 .control
 set num_threads=1
-save v(vout) v(vin) v(cal_en) v(cal_done) v(xdut.gate) v(xdut.xbst.bs) v(rc)
+save v(vout) v(vin) v(cal_en) v(cal_done) v(xdut.gate) v(xdut.xbst.sg) v(rc)
 tran 2n 90u 0 2n
 meas tran calen_rst find v(cal_en) at=0.9u
 meas tran vin_ss find v(vin) at=0.9u
@@ -63,7 +63,7 @@ if tcal gt 49u
   quit 2
 end
 let rsense = v(rc)/100u
-let ib = (v(vin) - v(xdut.xbst.bs))/rsense
+let ib = (v(xdut.xbst.sg) - v(xdut.gate))/rsense
 meas tran ibpk max ib from=40u to=90u
 let thr = 0.01*ibpk
 if thr < 1u

@@ -20,11 +20,11 @@
 * Start-up hold (until BIAS_OK rises, from the bias block; never from RST_N): xmhg pulls GATE to VSS and
 *   xmho pulls OUT1 to VIN, so that GATE does not ride up with VIN through Cc before bias and VREF arrive.
 *   BIAS_OK is inverted here (xmi*) to HOLD.
-.subckt ea_cs VIN VSS OUT1 GATE NB BIAS_OK CCN
-xm6 GATE OUT1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.subckt ea_cs VIN VSS OUT1 GATE NB PB BIAS_OK CCN VOUT OVH
+xm6 GATE OUT1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsk GATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc CCN GATE sky130_fd_pr__cap_mim_m3_1 w=62.3 l=62.3
-xrz OUT1 CCN VSS sky130_fd_pr__res_high_po_0p35 l=50
+xrz OUT1 CCN VSS sky130_fd_pr__res_high_po_0p35 l=30
 * hold: HOLD = not BIAS_OK
 xmin HOLD BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip HOLD BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -32,4 +32,7 @@ xmip HOLD BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 p
 xmhg GATE HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * OUT1 to VIN while held: keeps the stage off, overriding the OTA's 2 uA
 xmho OUT1 BIAS_OK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overshoot sink
+xmwn VOUT OVH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1 OUT1 VIN sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 .ends ea_cs

@@ -12,15 +12,16 @@
 .subckt kalm_rail VIN VSS VREF IBIAS VOUT VSNS COMP CAL_EN BOOST_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xbias VIN VSS IBIAS VOUT NB PB BIAS_OK bias
 xpass VIN GATE VOUT VSS pass_array
-xota VIN VSS VREF VSNS OUT1 NB ea_ota
-xcs VIN VSS OUT1 GATE NB BIAS_OK CCN ea_cs
+xota VIN VSS VREF VSNS OUT1 NB OVH ea_ota
+xcs VIN VSS OUT1 GATE NB PB BIAS_OK CCN VOUT OVH ea_cs
 xdet VIN VSS VSNS GATE CCN PB os_detector
-xbst VIN VSS GATE CCN COMP_N PB NB boost
+xbst VIN VSS GATE CCN COMP_N PB boost
 xdiv VREF VSS TAP ref_divider
 xcmp VIN VSS VSNS TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N comparator
 xdac VIN VSS NB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IA IB trim_dac
-* estimated wire loads (30 pass units)
-cwg GATE VSS 350f
+* estimated wire loads between blocks
+* GATE keeps its 50 fF between blocks: the pass array's own wiring is in its extraction.
+cwg GATE VSS 50f
 cwo VOUT VSS 100f
 cw1 OUT1 VSS 10f
 cwt TAP VSS 10f
