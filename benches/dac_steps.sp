@@ -1,19 +1,19 @@
 dac_steps: trim DAC alone, steered current IB - IA at every code and its step linearity
-* Plain ngspice deck. VIN {vdd} through 0.5 Ohm; NB from the bench's own diode (nfet_01v8 W=2 L=4, the
-* bias block's unit) fed by 1 uA; IA and IB held at 0.3 V, where the comparator's source nodes sit; TRIM
-* levels through 1 kOhm count through the codes 0 to 31 in 4 us slots, each read at the end of its slot.
-* Figures: dnl_lsb (largest |step / nominal step - 1|, nominal = full scale / 31), step_na (nominal step
-* of IB - IA), lsb_na (the LSB sink's current, half the step), span_na (IB - IA from code 0 to 31).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/trim_dac.sp
 .param vdd=1.8 slot=4u
+
+* supply and 1 uA into the bias block's unit diode
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 ibias VIN NB 1u
 xmbias NB NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IA and IB at the comparator's source level
 via IA 0 0.3
 vib IB 0 0.3
-* codes 0 to 31 as a binary count, one code a slot
+
+* count codes 0 to 31, one a slot
 vt4 l4 0 pulse(0 {vdd} {16*slot} 1n 1n {16*slot-1n} {32*slot})
 vt3 l3 0 pulse(0 {vdd} {8*slot} 1n 1n {8*slot-1n} {16*slot})
 vt2 l2 0 pulse(0 {vdd} {4*slot} 1n 1n {4*slot-1n} {8*slot})
@@ -24,15 +24,21 @@ rt3 l3 T3 1k
 rt2 l2 T2 1k
 rt1 l1 T1 1k
 rt0 l0 T0 1k
+
+* trim DAC
 xdut VIN 0 NB T4 T3 T2 T1 T0 IA IB trim_dac
+
 * Use Gear integration: with the trapezoidal rule the holding sources' currents ring by +-0.4 uA.
 .options method=gear
+
 .control
 set num_threads=1
 tran 20n 128u
 let steered = vector(32)
 let k = 0
-* read each code at the end of its slot; the sinks draw current out of the holding sources
+
+* read each code at its slot's end
+* The sinks draw current out of the holding sources, so ia - ib reads IB - IA.
 while k < 32
   let tread = (k + 0.9)*4u
   meas tran ia find i(via) at=$&tread
@@ -40,6 +46,8 @@ while k < 32
   let steered[k] = ia - ib
   let k = k + 1
 end
+
+* worst step against the nominal one
 let span = steered[31] - steered[0]
 let nominal = span/31
 let worst = 0
@@ -51,6 +59,8 @@ while k < 32
   end
   let k = k + 1
 end
+
+* print the figures
 let step_na = nominal*1e9
 let lsb_na = nominal*0.5e9
 let span_na = span*1e9

@@ -1,8 +1,4 @@
 dc_load: kalm-rail output over 0 to 10 mA before trim, and the pass gate's headroom
-* Plain ngspice deck. The whole regulator (ip/kalm_rail.sp) with TRIM = 10000, CAL_EN = 0, BOOST_EN = 1
-* held as logic levels (into the blocks' input inverters, through 1 kOhm); DC sweep of the load.
-* Figures: vout_min_mv, vout_max_mv (row 1), boost_ua (largest boost current over the sweep, row 1: the
-* boost stays off), gate_headroom_mv (VIN minus the pass gate at 10 mA).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
@@ -15,14 +11,16 @@ dc_load: kalm-rail output over 0 to 10 mA before trim, and the pass gate's headr
 .include ../ip/trim_dac.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p
-* supply through 0.5 Ohm; reference through 1 kOhm; 1 uA bias with 10 MOhm across
+
+* supply, reference and bias
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 vref vr 0 1.0
 rref vr VREF 1k
 ibias VIN IBIAS 1u
 ribias VIN IBIAS 10meg
-* logic levels: CAL_EN = 0, BOOST_EN = 1, TRIM = 10000
+
+* hold CAL_EN = 0, BOOST_EN = 1, TRIM = 10000
 vlo lo 0 0
 vhi hi 0 {vdd}
 rcal lo CAL_EN 1k
@@ -32,25 +30,33 @@ rt3 lo T3 1k
 rt2 lo T2 1k
 rt1 lo T1 1k
 rt0 lo T0 1k
-* the sense line is tied to the output at the load
+
+* regulator, sense line tied to the output at the load
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 cl VOUT 0 {cload}
 iload VOUT 0 0
-* a bench copy of the boost's sense resistor, read at this corner, to turn its drop into a current
+
+* copy of the boost's sense resistor, read at this corner
 xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
+
 .control
 set num_threads=1
 dc iload 0 10m 0.1m
+
+* boost current from its sense resistor's drop
 let rsense = v(rc)/100u
-let ib = abs(v(vin) - v(xdut.xbst.bs))/rsense
+let ib = abs(v(xdut.xbst.sg) - v(xdut.gate))/rsense
 meas dc vmin min v(vout)
 meas dc vmax max v(vout)
 meas dc ibmax max ib
-* the sweep's last point is 10 mA
+
+* read the gate at 10 mA, the last point
 let nlast = length(v(vout)) - 1
 let vg10 = v(xdut.gate)[nlast]
 let vin10 = v(vin)[nlast]
+
+* print the figures
 let vout_min_mv = vmin*1000
 let vout_max_mv = vmax*1000
 let boost_ua = ibmax*1e6

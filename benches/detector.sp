@@ -1,35 +1,39 @@
 detector: the overshoot detector alone, its pull-down current against the output's rise
-* Plain ngspice deck. bias (1 uA from a 10 MOhm-shunted source) and os_detector, with GATE held at {vg}
-* (near the pass gate at 10 mA) and CCN at 1.0 V by sources, so that their currents are the detector's
-* outputs. VOUT rises from 1.000 V by 25, 50, 100 and 150 mV, each in 100 ns (the load step's edge), holds
-* 3 us, and returns in 10 us (too slowly to bias the diode node off for the next step).
-* Figures: det_gate_idle_ua, det_ccn_idle_ua (currents into the detector at rest), det_gate_<N>mv_ua and
-* det_ccn_<N>mv_ua (their peaks during and after each rise of N mV), det_q_gate_100mv_pc (the charge taken
-* from GATE within the 100 ns of the 100 mV rise).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/os_detector.sp
 .param vdd=1.8 vg=0.9
+
+* supply and bias
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 ibias VIN IBIAS 1u
 ribias VIN IBIAS 10meg
-* 1.000 V, then the four rises at 5, 20, 35, 50 us, each back down over 10 us from 3 us after its start
+
+* rises of 25, 50, 100 and 150 mV in 100 ns
+* Each holds 3 us and returns over 10 us, too slowly to bias the diode node off for the next rise.
 vout VOUT 0 pwl(0 1.0 5u 1.0 5.1u 1.025 8u 1.025 18u 1.0 20u 1.0 20.1u 1.05 23u 1.05 33u 1.0
 + 35u 1.0 35.1u 1.1 38u 1.1 48u 1.0 50u 1.0 50.1u 1.15 53u 1.15 63u 1.0 65u 1.0)
+
+* gate near its 10 mA level, CCN at 1.0 V
 vgate GATE 0 {vg}
 vccn CCN 0 1.0
+
+* bias and detector
 xbias VIN 0 IBIAS VOUT NB PB BIAS_OK bias
 xdet VIN 0 VOUT GATE CCN PB os_detector
+
 .control
 set num_threads=1
 save v(vout) i(vgate) i(vccn)
 tran 1n 65u 0 5n
-* ngspice counts a source's current positive from its + node through the source to its - node: the
-* detector sinking current from GATE draws it out of vgate's + node (i(vgate) < 0); current that the
-* detector sources into CCN flows into vccn's + node (i(vccn) > 0)
+
+* currents sunk from GATE and sourced into CCN
+* ngspice counts a source's current from its + node through it, so the sink from GATE reads negative.
 let ig = -i(vgate)
 let ic = i(vccn)
+
+* rest, then the peak of each rise
 meas tran gi avg ig from=4u to=5u
 meas tran ci avg ic from=4u to=5u
 meas tran g25 max ig from=5u to=8u
@@ -40,7 +44,11 @@ meas tran c25 max ic from=5u to=8u
 meas tran c50 max ic from=20u to=23u
 meas tran c100 max ic from=35u to=38u
 meas tran c150 max ic from=50u to=53u
+
+* charge from GATE within the 100 mV edge
 meas tran q100 integ ig from=35u to=35.1u
+
+* print the figures
 let det_gate_idle_ua = gi*1e6
 let det_ccn_idle_ua = ci*1e6
 let det_gate_25mv_ua = g25*1e6

@@ -1,10 +1,4 @@
 iq: kalm-rail quiescent current at no load, in the operating state
-* Plain ngspice deck. The whole regulator calibrated-state stand-in: CAL_EN = 0 (INP on VOUT), BOOST_EN = 1,
-* TRIM = 10000 as logic levels; no load. A transient (not .op: a failed operating point would leave the
-* comparator's latches metastable), current averaged over 10-20 us.
-* iq_ua = I(VIN) + I(VREF); the 1 uA bias source and its 10 MOhm hang on VIN, so I(IBIAS) is inside I(VIN).
-* comp_share_ua: a copy of the comparator in the same state, on a supply of its own (its bias from a
-* copy of the bias block), with INP on this regulator's VOUT and INN on a divider copy: its supply current.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
@@ -17,14 +11,16 @@ iq: kalm-rail quiescent current at no load, in the operating state
 .include ../ip/trim_dac.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p
-* supply through 0.5 Ohm; reference through 1 kOhm; 1 uA bias with 10 MOhm across
+
+* supply, reference and bias
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 vref vr 0 1.0
 rref vr VREF 1k
 ibias VIN IBIAS 1u
 ribias VIN IBIAS 10meg
-* logic levels: CAL_EN = 0, BOOST_EN = 1, TRIM = 10000
+
+* hold CAL_EN = 0, BOOST_EN = 1, TRIM = 10000
 vlo lo 0 0
 vhi hi 0 {vdd}
 rcal lo CAL_EN 1k
@@ -34,9 +30,14 @@ rt3 lo T3 1k
 rt2 lo T2 1k
 rt1 lo T1 1k
 rt0 lo T0 1k
+
+* regulator at no load
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 cl VOUT 0 {cload}
-* the comparator copy, on supplies of its own: vsc feeds the comparator alone, vsb its bias, divider and DAC
+
+* comparator copy on its own supply, for its share
+* vsc feeds the comparator alone, vsb its bias, divider and trim DAC copies. INP is on this regulator's
+* VOUT, as in the operating state.
 vsc vsc 0 {vdd}
 rsc vsc VINC 0.5
 vsb vsb 0 {vdd}
@@ -51,9 +52,15 @@ xdv2 VREF2 0 TAP2 ref_divider
 xc2 VINC 0 VOUT TAP2 CAL_EN BOOST_EN NB2 PB2 IA2 IB2B COMP2 COMPN2 comparator
 xd2 VINB 0 NB2 T4 T3 T2 T1 T0 IA2 IB2B trim_dac
 cc2 COMPN2 0 30f
+
 .control
 set num_threads=1
+* Take the current from a transient, not from op: a failed operating point would leave the comparator's
+* latches metastable.
 tran 10n 20u
+
+* average over 10 to 20 us
+* The bias source and its 10 MOhm hang on VIN, so I(IBIAS) is already in I(VIN).
 let isup = -i(vsup) - i(vref)
 meas tran iavg avg isup from=10u to=20u
 meas tran icavg avg i(vsc) from=10u to=20u

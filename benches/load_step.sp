@@ -1,22 +1,8 @@
-load_step: kalm-rail load steps 0 -> istep -> 0 with 100 ns edges, in the calibrated state
-* Plain ngspice deck. The whole regulator and its trim logic in d_cosim (benches/inc/trim_logic.sp): supply,
-* reference and bias on from the start, RST_N released at 1 us, calibration done near 38 us; then the load
-* steps 0 -> {istep} at 50 us and back to 0 at 70 us, each edge 100 ns, into {cload}; {istep} is 10 mA for
-* row 2 and 1 mA for the small-step case of the boost's charge window (no load, 500 pF).
-* Figures (row 2), each from the output settled just before the edge (the mean over the last 0.5 us):
-*   undershoot_mv, overshoot_mv: the worst of both edges, recovery included (everything up to the next
-*   edge or the end of the run);
-*   boost_late_ns: for each edge, from the output's FIRST entry into 1.000 V +-1% after the edge has ended
-*   and the output has left the band (if it never leaves, from the end of the edge), all the time the boost
-*   conducts (its current above 1% of the run's peak, and above 1 uA) until the
-*   next edge, summed over both edges; an edge after which the output never enters the band prints no
-*   figure. A boost that chatters after the output has recovered counts in full.
-* Also: boost_firings_up / _dn (rising edges of the boost's conduction from the edge to the next edge),
-* boost_charge_up_pc / _dn_pc, gate_1us_up_v / _dn_v (the pass gate 1 us after each edge ends), and
-* entry_up_ns / entry_dn_ns (time from the end of the edge to the first entry into the band),
-* boost_q_per_firing_pc (the boost's charge on the rising edge over its firings there), and gate_pull_dn_mv
-* (the pass gate just before the falling edge, mean over 0.5 us, minus the gate at the edge's end: how far
-* the overshoot detector, with the loop, has pulled the gate down within the 100 ns edge).
+load_step: 0 -> istep -> 0 load steps with 100 ns edges after calibration
+* Calibration ends near 38 us; the steps come at 50 us and 70 us. Every figure is taken against the output's
+* mean over the 0.5 us before its edge, and the window of an edge runs to the next edge.
+* boost_late_ns counts all boost conduction (above 1 % of the run's peak and 1 uA) from the output's first
+* entry into 1.000 V +-1 % after the edge has ended; an edge whose output never enters the band prints none.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
@@ -30,6 +16,8 @@ load_step: kalm-rail load steps 0 -> istep -> 0 with 100 ns edges, in the calibr
 .include ../ip/kalm_rail.sp
 .include $ROOT/benches/inc/trim_logic.sp
 .param vdd=1.8 cload=100p istep=10m
+
+* supply, reference, bias, clock and reset
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 vref vr 0 1.0
@@ -40,10 +28,16 @@ vclk ck 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk ck CLK 1k
 vrst rs 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rs RST_N 1k
+
+* trim logic and the regulator
 xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
+
+* load
 cl VOUT 0 {cload}
 iload VOUT 0 pwl(0 0 50u 0 50.1u {istep} 70u {istep} 70.1u 0)
+
+* a copy of the boost's sense resistor, read at this corner
 xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
 .control
@@ -142,6 +136,14 @@ meas tran g1d find v(xdut.gate) at=71.1u
 meas tran gbd avg v(xdut.gate) from=69.5u to=70u
 meas tran ged find v(xdut.gate) at=70.1u
 let gate_pull_dn_mv = 1000*(gbd - ged)
+* windup after the falling edge: the gate's lowest point against its no-load level before the rising edge
+meas tran gnl avg v(xdut.gate) from=49.5u to=50u
+meas tran gmind min v(xdut.gate) from=70u to=90u
+let gate_windup_dn_mv = 1000*(gnl - gmind)
+* over-lift after the rising edge: the output 1 us after the edge's end against its level before it
+meas tran v1u find v(vout) at=51.1u
+let vout_1us_up_mv = 1000*(v1u - v0u)
+let overshoot_up_mv = 1000*os_u
 let boost_firings_up = fu
 let boost_firings_dn = fd
 let boost_charge_up_pc = qu*1e12
@@ -167,6 +169,9 @@ echo "boost_charge_dn_pc = $&boost_charge_dn_pc"
 echo "gate_1us_up_v = $&gate_1us_up_v"
 echo "gate_1us_dn_v = $&gate_1us_dn_v"
 echo "gate_pull_dn_mv = $&gate_pull_dn_mv"
+echo "gate_windup_dn_mv = $&gate_windup_dn_mv"
+echo "vout_1us_up_mv = $&vout_1us_up_mv"
+echo "overshoot_up_mv = $&overshoot_up_mv"
 if fu gt 0.5
   let boost_q_per_firing_pc = boost_charge_up_pc/fu
   echo "boost_q_per_firing_pc = $&boost_q_per_firing_pc"

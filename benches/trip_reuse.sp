@@ -1,16 +1,4 @@
 trip_reuse: a trim code found cold, used hot without a reset, and the reverse (review case for row 7)
-* Plain ngspice deck; the circuit of benches/trip.sp (divider, comparator, trim DAC, bias, trim logic in
-* d_cosim through benches/inc/trim_logic.sp; build it with make cosim), the same sources (benches/inc/trip_sources.sp).
-* The review's failing case: calibrate at -40 C, the chip warms to 105 C with no new calibration. The
-* trim must correct the same input-referred offset at both ends, so the trip must stay in its window.
-* Run 1: -40 C, the logic calibrates (41 us); its final code is read (code_cold).
-* Run 2: 105 C, the same mismatch sample (alterparam and reset keep it), the logic's outputs taken off
-*   and code_cold held on the DAC as logic levels (through its inverters), CAL_EN = 0, BOOST_EN = 1; VOUT
-*   ramps from 995 to 945 mV at 1 mV/us: trip_cold_code_hot_mv = VOUT where COMP_N falls through VIN/2.
-* Runs 3 and 4: the reverse, calibrate at 105 C (code_hot), measure at -40 C: trip_hot_code_cold_mv.
-* Also printed: trip_hot_mv and trip_cold_mv, the trip at each temperature with its own code (runs 2/4
-*   are repeated with the own code), so that the shift due to the reuse alone is plain; and nb_cold_mv,
-*   nb_hot_mv, the bias diode's gate voltage in runs 1 and 3, which shows the temperature took effect.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/ref_divider.sp
@@ -18,22 +6,31 @@ trip_reuse: a trim code found cold, used hot without a reset, and the reverse (r
 .include ../ip/trim_dac.sp
 .include $ROOT/benches/inc/trim_logic.sp
 .param vdd=1.8 held=0
-* the measuring runs set the held code with alter vh4..vh0
+
+* code held in the measuring runs, set by alter vh4..vh0
 .param hold4=0 hold3=0 hold2=0 hold1=0 hold0=0
 .include $ROOT/benches/inc/trip_sources.sp
+
+* bias, divider, comparator and trim DAC
 xbias VIN 0 IBIAS VOUT NB PB BIAS_OK bias
 xdiv VREF 0 TAP ref_divider
 xcmp VIN 0 VOUT TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N comparator
 xdac VIN 0 NB T4 T3 T2 T1 T0 IA IB trim_dac
-* COMP_N's load: the boost switch gates and wire
+
+* boost switch gates and wire on COMP_N
 ccn COMP_N 0 30f
+
 .control
 set num_threads=1
 save v(vout) v(vin) v(comp) v(comp_n) v(cal_en) v(t4) v(t3) v(t2) v(t1) v(t0) v(nb)
-* values carried from run to run are shell variables: each tran opens a new plot
+* Carry values from run to run in shell variables: each tran opens a new plot.
+
 * ---- run 1: calibrate at -40 C
 option temp=-40
 tran 20n 41u 0 50n
+
+* check the logic is alive
+* A d_cosim library that fails to load only warns and leaves CAL_EN low in reset.
 meas tran calen_rst find v(cal_en) at=1.5u
 meas tran vin_ss find v(vin) at=1.5u
 let half = 0.5*vin_ss
@@ -42,6 +39,8 @@ if calen_rst lt half
   quit 2
 end
 set halfv = "$&half"
+
+* keep the bias gate and the cold code
 meas tran nbc find v(nb) at=40u
 let nb_cold_mv = nbc*1000
 set nbcm = "$&nb_cold_mv"
@@ -62,10 +61,14 @@ set h3c = "$&h3"
 set h2c = "$&h2"
 set h1c = "$&h1"
 set h0c = "$&h0"
-* ---- run 3: calibrate at 105 C (reset first: it restores the deck's temperature)
+
+* ---- run 3: calibrate at 105 C
+* Reset before setting the temperature: reset restores the deck's own.
 reset
 option temp=105
 tran 20n 41u 0 50n
+
+* keep the bias gate and the hot code
 meas tran nbh find v(nb) at=40u
 let nb_hot_mv = nbh*1000
 set nbhm = "$&nb_hot_mv"
@@ -86,6 +89,7 @@ set h3h = "$&h3"
 set h2h = "$&h2"
 set h1h = "$&h1"
 set h0h = "$&h0"
+
 * ---- run 2: 105 C, the cold code held
 alterparam held=1
 reset
@@ -100,7 +104,8 @@ meas tran ta when v(comp_n)=$halfv fall=1 from=3u
 meas tran va find v(vout) at=ta
 let trip_cold_code_hot_mv = va*1000
 set r2 = "$&trip_cold_code_hot_mv"
-* ---- 105 C, the hot code (reference for run 2)
+
+* ---- 105 C, the hot code, beside run 2
 alter vh4 dc=$h4h
 alter vh3 dc=$h3h
 alter vh2 dc=$h2h
@@ -111,6 +116,7 @@ meas tran tb when v(comp_n)=$halfv fall=1 from=3u
 meas tran vb find v(vout) at=tb
 let trip_hot_mv = vb*1000
 set r2r = "$&trip_hot_mv"
+
 * ---- run 4: -40 C, the hot code held
 option temp=-40
 tran 20n 54u 0 50n
@@ -118,7 +124,8 @@ meas tran tc when v(comp_n)=$halfv fall=1 from=3u
 meas tran vc find v(vout) at=tc
 let trip_hot_code_cold_mv = vc*1000
 set r4 = "$&trip_hot_code_cold_mv"
-* ---- -40 C, the cold code (reference for run 4)
+
+* ---- -40 C, the cold code, beside run 4
 alter vh4 dc=$h4c
 alter vh3 dc=$h3c
 alter vh2 dc=$h2c
@@ -128,6 +135,8 @@ tran 20n 54u 0 50n
 meas tran td when v(comp_n)=$halfv fall=1 from=3u
 meas tran vd find v(vout) at=td
 let trip_cold_mv = vd*1000
+
+* print the figures
 echo "code_cold = $codec"
 echo "code_hot = $codeh"
 echo "trip_cold_code_hot_mv = $r2"

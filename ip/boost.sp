@@ -20,6 +20,10 @@ xcbkr BSR VSS sky130_fd_pr__cap_mim_m3_1 w=66.1 l=66.1
 xmlr LR PB BSR VIN sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
 xmswr ND COMP_N LR VIN sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
+* PB held against the switches' kick, about 1 pF: drawn without it the limiter's PB dipped 76 mV at
+* a firing (5 fF from COMP_N) and the peak current rose from 90 to 120 uA
+xcpb PB VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * CCN sink, 1:1 mirror of the replica; 3/4 sits under Cc / (Cc + C_gate), which would pull GATE down
 xmnd ND ND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnc CCN ND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

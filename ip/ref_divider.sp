@@ -1,19 +1,14 @@
-* ref_divider: the comparator's threshold, TAP = 0.97 VREF. Hand-written.
-* 100 equal res_high_po_0p35 units in one string: 3 between VREF and TAP, 97 between TAP and VSS,
-* so the ratio is set by counting equal units, not by a drawn ratio of lengths.
-*   unit l = 20 um: 20.9 kOhm at tt (op run; 1.0 kOhm/um and about 1 kOhm of heads), string about
-*   2.1 MOhm, 0.48 uA from VREF (spec: at least 1 MOhm, at most 1 uA). The long unit also keeps the heads
-*   (their own mismatch 10% sigma) to 5% of the unit: per-unit sigma about 0.9% (body 2.06%/sqrt(w l) and
-*   heads), so the ratio's sigma is about 0.03 x 0.97 x 0.9% / sqrt(3) of VREF, near 0.15 mV (spec 0.5 mV).
-*   TAP's source resistance is 3 x 97 / 100 units, about 61 kOhm; the comparator's INN and, while
-*   calibrating, its INP are gates, so no DC current is taken from TAP.
-*   The units' substrate terminal (their poly-to-substrate capacitance) is VSS.
+* ref_divider: TAP at 0.97 of VREF
 .subckt ref_divider VREF VSS TAP
-* upper leg: 3 units, VREF to TAP
+
+* upper leg, 3 units
+* Every unit is res_high_po_0p35 l=20, about 20.9 kOhm at tt, so the ratio is a count of equal units and
+* the string draws 0.48 uA. The long body keeps the heads' own mismatch to 5% of the unit.
 xru0 VREF NU1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xru1 NU1 NU2 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xru2 NU2 TAP VSS sky130_fd_pr__res_high_po_0p35 l=20
-* lower leg: 97 units, TAP to VSS
+
+* lower leg, 97 units
 xrl0 TAP NL1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrl1 NL1 NL2 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrl2 NL2 NL3 VSS sky130_fd_pr__res_high_po_0p35 l=20
@@ -111,4 +106,9 @@ xrl93 NL93 NL94 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrl94 NL94 NL95 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrl95 NL95 NL96 VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrl96 NL96 VSS VSS sky130_fd_pr__res_high_po_0p35 l=20
+
+* estimated wiring, until the block is drawn
+cw_tap TAP VSS 10f
+cw_nu1 NU1 VSS 3f
+cw_nu2 NU2 VSS 3f
 .ends ref_divider

@@ -120,3 +120,79 @@ Each found on the comparator's own benches (comp_delay, trip, trip_reuse) at tt 
 - Fix: frequency and phase (and |T| at the -180 deg crossing) interpolated between the two points,
   linearly in dB against log f. At tt, 100 pF, no load: 150.3 kHz; the floor row now misses at tt too
   (148.6 kHz at 10 mA); smallest margin 63.0 deg at tt, 47.4 deg at ss_cold (signoff sim loop_ac, schematic).
+
+## Corners and crossings of the main loop (schematic)
+
+Runs named here are quick decks of the whole regulator with the trim code held at 10000 (no calibration),
+load step 0 -> 10 mA -> 0 with 100 ns edges, at tt (1.80 V, 27 C), ff (1.62 V, 105 C, res and cap low) and
+ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are in the README.
+
+### The loop wound the gate down after the falling edge (CR3)
+- Seen: ff, 1.62 V, 500 pF: the output peaked at 1.152 V and then fell only through the 25 uA bleed
+  (50 mV/us) while the loop drove the gate from 0.70 V to 0.315 V, 185 mV below its no-load level of
+  0.50 V. The output crossed 970 mV 5 us later and the boost fired.
+- Cause: a follower sources only. With the gate below its no-load level nothing pulls the output down but
+  the bleed, and the integrator (OTA into Cc) keeps winding while the output stays high.
+- Attempt 1: a native sensor at the pass array's Vgs, whose drain rises when the follower is cut off,
+  switching a clamp from OUT1 to VOUT. Its source at VOUT limits OUT1 to about VOUT, which at 1.62 V is
+  where the common-source stage only starts to conduct: the gate still fell to 0.375 V.
+- Attempt 2: a replica of the common-source stage at a fifth of its width against half its share of the
+  sink, flagging a starved stage and switching a sink on VOUT. The windup stopped (gate 0.47 V, output
+  low point 0.983 V at ff), but the sink stayed on until OUT1 came back and at tt, 500 pF the output still
+  rang down to 0.969 V.
+- Fix: a flag from the error amplifier itself (ea_ota's OVH: a copy of the VOUT side's current against
+  1.2 times half the tail, high when the output is about 15 mV above VREF) switches an NMOS sink on VOUT
+  (ea_cs). The sink acts while the output is high and lets go at the band. Gate low point against no-load
+  level: 33 mV (ff, 500 pF) and 15 mV (tt, 500 pF); the output's low point 0.984 V and 0.990 V. It also
+  cut the overshoot at 500 pF (ff 151.6 -> 119.1 mV, tt 113 -> 86 mV).
+
+### Phase margin at slow, cold and high supply (CR6)
+- Seen: loop_ac, ss, -40 C, 1.98 V, 100 uA, 100 pF: 43.0 deg at the third unity-gain crossing, 8.4 MHz.
+  The loop gain falls through 0 dB near 250 kHz, comes back to +8 dB between 1 and 6 MHz and crosses again
+  at 8 MHz.
+- Cause: above Rz's zero the main path's gain is flat (gm_ota Rz), and the detector's path integrates on
+  the gate (k gm_D / s C_gate); together they stay above 0 dB until the follower's pole at 100 uA.
+- Fix: Rz 50 -> 31 kOhm. Rz 25, 35, 40 kOhm gave 71.7, 56.9, 48.0 deg, but every step down in Rz raised
+  the overshoot at ff, 1.62 V (Rz couples OUT1 to CCN when the detector pulls the gate: the stage pushes
+  back): 147.6 mV at 50 kOhm, 158.7 mV at 25 kOhm. A 5 pF capacitor from OUT1 to VIN slows OUT1 on those
+  events and took back most of it (152 mV at 25 kOhm); with the overshoot sink above, 30 kOhm and 5 pF
+  give 53.3 deg at that crossing and 49.0 deg worst (ff, 500 pF, no load), overshoot 147.2 mV (ff,
+  100 pF) and 119.1 mV (ff, 500 pF). 10 pF lowered the loop's crossing to 101 kHz and let the output ring
+  through 970 mV after the overshoot.
+
+### The mirror load set row 1's offset (CR5)
+- Fix: the OTA's lvt mirror at W = L = 8 (was 4), the common-source stage at W = 40, L = 8 to keep the
+  mirror's current density. Figures in doc/mismatch.md.
+
+### The boost over-lifted the gate on the rising edge (CR4)
+- Seen: tt, 100 pF: four firings, the output at 1.10 V after the last and 44 mV high 1 us later.
+- Cause: each firing runs on for the comparator's release delay, 4-6 ns at about 10 mV/ns of gate, and
+  the last one lifts the gate past its 10 mA level; the loop then needs microseconds to take it back.
+- Attempts: the CCN sink ratio (3/4 of the feed) at 0.6, 0.8, 0.85, 0.9 (fewer firings and no over-lift at
+  0.9, but the undershoot grew from 98 to 140 mV at tt and to 187 mV at ff); the limiter at 45 uA
+  (undershoot 149 mV at ff).
+- Fix: a charge bucket in the feed, 12 pF behind about 2.6 kOhm (the replica side scaled by 3/4), so that a
+  firing draws at most a few pC whatever the comparator does: at tt the over-lift fell from 44 to 14 mV and
+  the rising-edge peak from 102 to 47 mV; the undershoot stayed at 96 mV (tt) and rose from 118 to 121 mV
+  (ff, 100 pF). Buckets of 4 and 8 pF cut the over-lift further but raised the undershoot to 147 and
+  128 mV at ff. The sense resistor moved from the limiter's source into the gate feed (V(SG) - V(GATE)),
+  because the bucket's resistor carries only the refill.
+
+### The overshoot at fast, hot and low supply (CR2, dr4_gate_pull): three attempts, still over budget
+- Seen: at ff, 1.62 V the gate at 10 mA sits 346 mV above its no-load level; with 100 pF the output
+  rises 147 mV while the load current ramps down, most of it in the edge's last 20 ns when the follower's
+  current falls towards the bleed, and the detector pulls the gate only 60 mV within the edge (budget
+  200 mV).
+- Analysis: the detector's small-signal gain, k gm_D / C_gate, and its large-signal pull, the idle sink
+  times exp(dV_D / n U_T), are both set by its idle sink current, and the node D follows the output with a
+  ratio near 1: within the edge the output has risen only 40-70 mV, so the sink is at most 4-8 times its
+  3.9 uA idle. More idle current raises the detector loop's crossing towards the follower's pole at
+  100 uA, where row 3 is already worst.
+- Attempt 1: the CCN copy's dead zone halved and its ratio set to 3 (xmp0 W = 8, xmpc W = 24): 135.6 mV at
+  500 pF but 169 mV at 100 pF (CCN pushed the gate back up through Cc).
+- Attempt 2: a second, dead-zone gate sink (the copy's excess mirrored x8 and x16 onto GATE): it engaged
+  after the peak and pulled the gate far below its no-load level (0.10 V), with the peak unchanged (152 mV).
+- Attempt 3: 50 units in the pass array (2.5 mm): the 0 to 10 mA gate span fell only from 346 to 323 mV,
+  and the overshoot rose to 165 mV with the larger gate.
+- Best: 147.2 mV at 100 pF, 119.1 mV at 500 pF (quick decks, ff, 1.62 V), within row 2's 150 mV but not
+  the 120 mV aimed at for the drawn path; dr4_gate_pull stays listed.
