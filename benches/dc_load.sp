@@ -42,7 +42,7 @@ ircal 0 rc 100u
 
 .control
 set num_threads=1
-dc iload 0 10m 0.1m
+dc iload 0 10m 0.5m
 
 * boost current from its sense resistor's drop
 let rsense = v(rc)/100u

@@ -1,16 +1,7 @@
-loop_ac: kalm-rail loop gain, broken in the sense line (Tian's two-injection method)
-* Plain ngspice deck. The whole regulator in the operating state (TRIM = 10000, CAL_EN = 0, BOOST_EN = 1 as
-* logic levels), {iload}, {cload}. The loop is broken in the sense line VSNS, which alone feeds the error
-* amplifier, the overshoot detector and the comparator, so every return path from VOUT is open at once:
-* the main loop through ea_ota and ea_cs, and the detector's own path through C2 and its gate mirror.
-* Tian's method: a voltage injection (run 1) and a current injection (run 2) at the break; the loop gain
-* T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), with V the voltage at the injection node and I the
-* current through the probe source.
-* Figures: pm_deg, the smallest phase margin over every unity-gain crossing of |T|, 180 degrees less the
-* distance of T's phase from +-180 there (row 3); ugf_hz, the
-* frequency of that crossing; ugf_first_hz, the first (lowest) crossing, the regulation loop's unity-gain
-* frequency (DR5: floor 150 kHz); crossings, how many there are; dc_gain_db at 10 Hz; gain_margin_db where the
-* phase crosses -180 degrees with |T| below 1 (printed only when it does).
+loop_ac: loop gain of kalm-rail broken in the sense line, Tian's two injections
+* The break sits in VSNS, which alone feeds the error amplifier, the overshoot detector and the comparator,
+* so the main loop and the detector's own path open together. T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)).
+* pm_deg is the smallest margin over every unity-gain crossing, each interpolated between AC points.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
