@@ -61,7 +61,7 @@ set tsv = "$&trip_slow_mv"
 * ---- 4 mV/ns
 alterparam rate=4e6
 reset
-tran 10p 150n
+tran 10p 200n
 meas tran tx when v(vout)=$vsl fall=1
 meas tran tf when v(comp_n)=$halfv fall=1
 meas tran ty when v(vout)=$vsl rise=1
@@ -73,7 +73,7 @@ set r4v = "$&r4"
 * ---- 8 mV/ns
 alterparam rate=8e6
 reset
-tran 10p 150n
+tran 10p 200n
 meas tran tx when v(vout)=$vsl fall=1
 meas tran tf when v(comp_n)=$halfv fall=1
 meas tran ty when v(vout)=$vsl rise=1

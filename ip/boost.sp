@@ -2,22 +2,22 @@
 .subckt boost VIN VSS GATE CCN COMP_N PB
 
 * gate feed: a bucket of charge behind a PB-mirrored limiter
-* Rb = res_high_po_0p35 l=1.5 (about 2.6 kOhm at tt) refills the 12 pF bucket in about 30 ns; a firing
-* draws the bucket down until the limiter's Vsg collapses, so one firing delivers at most about 2.5 pC
-* however long the comparator holds COMP_N low (without the bucket the gate over-lifted by 40-50 mV)
-xrs VIN BS VSS sky130_fd_pr__res_high_po_0p35 l=1.5
-xcbk BS VSS sky130_fd_pr__cap_mim_m3_1 w=76.3 l=76.3
-* limiter, about 90 uA at tt from PB; L = 1 keeps the drain node small
-xmlim LS PB BS VIN sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* Rb = res_high_po_0p35 l=1 (about 2 kOhm at tt) refills the 20 pF bucket in about 40 ns; a firing
+* draws the bucket down until the limiter's Vsg collapses, so one firing delivers a bounded charge however
+* long the comparator holds COMP_N low (without the bucket the gate over-lifted by 40-50 mV)
+xrs VIN BS VSS sky130_fd_pr__res_high_po_0p35 l=1
+xcbk BS VSS sky130_fd_pr__cap_mim_m3_1 w=98.5 l=98.5
+* limiter, about 120 uA at tt from PB while the bucket is full; L = 1 keeps the drain node small
+xmlim LS PB BS VIN sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * switch, standard threshold: a low-threshold switch leaked uA onto GATE at ff, 105 C
 xmsw SG COMP_N LS VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * sense resistor, about 260 Ohm at tt: the benches read the boost current as V(SG) - V(GATE) over it
 xrsg SG GATE VSS sky130_fd_pr__res_high_po_2p85 l=1
 
 * hand-over replica at 3/4 of the feed: bucket, limiter and switch all scaled
-xrsr VIN BSR VSS sky130_fd_pr__res_high_po_0p35 l=2
-xcbkr BSR VSS sky130_fd_pr__cap_mim_m3_1 w=66.1 l=66.1
-xmlr LR PB BSR VIN sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xrsr VIN BSR VSS sky130_fd_pr__res_high_po_0p35 l=1.33
+xcbkr BSR VSS sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+xmlr LR PB BSR VIN sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmswr ND COMP_N LR VIN sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * PB held against the switches' kick, about 1 pF: drawn without it the limiter's PB dipped 76 mV at
