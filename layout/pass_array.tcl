@@ -1,8 +1,8 @@
 # Pass array layout
 source layout/common.tcl
 
-# Units: 30 of W = 50 um as 10 fingers of 5 um, in 6 rows of 5
-set rows 6
+# Units: 20 of W = 50 um as 10 fingers of 5 um, in 4 rows of 5
+set rows 4
 set columns 5
 set finger_w 5
 set fingers 10

@@ -22,4 +22,4 @@ def test_units_repeated_without_m():
 
 
 def test_total_width():
-    assert gen_pass_array.N_UNITS * gen_pass_array.W_UNIT == 1500.0
+    assert gen_pass_array.N_UNITS * gen_pass_array.FINGERS * gen_pass_array.W_FINGER == 1000.0
