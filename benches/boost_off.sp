@@ -7,11 +7,9 @@ boost_off: boost alone with COMP_N high, its current into the pass gate over the
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 
-* bias diodes, the bias block's units at 1 uA
+* bias diode, the bias block's unit at 1 uA
 ipb PB 0 1u
 xmpb PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-inb VIN NB 1u
-xmnb NB NB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMP_N high from a minimum inverter, as the comparator drives it
 vlo lo 0 0

@@ -92,5 +92,10 @@ echo "delay_8_ns = $&d8"
 echo "delay_ns = $&dmax"
 echo "release_4_ns = $r4v"
 echo "release_8_ns = $&r8"
+let rmax = r8
+if $r4v gt r8
+  let rmax = $r4v
+end
+echo "release_ns = $&rmax"
 .endc
 .end

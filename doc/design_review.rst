@@ -1,45 +1,146 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Cases that held for the plan, in the project's own words. Each names the run or row that now shows it,
-and what was built against it. The first review's findings DR1-DR10 are in the review table
-(doc/review.md).
+This is the one table of kalm-rail's design reviews: the review of the plan (DR1-DR10), the cases from its
+second reading (S1-S4) and the review of the first circuit (CR1-CR6). Each finding has its failing case,
+its severity, the fix or the reason for none, the run or row that covers it, and its latest figure.
 
-1. Boost release counted from the last recovery
------------------------------------------------
-The plan's boost_late_ns started at the output's *last* entry into 1.000 V +-1% before the next edge.
-Every boost firing needs the output near 970 mV, outside that band, so the last entry always follows the
-last firing and a boost that chatters for microseconds read 0 ns. The load-step bench now starts at the
-output's *first* entry into the band after the edge has ended and sums all boost conduction from there
-to the next edge (both edges added); no entry prints no figure, so the row fails. Run: load_step, row
-r2_boost_release, at every corner with 100 and 500 pF. The model's record must use the same definition
-(listed with the model's rows in signoff/pending).
+Severity: **high**, a row of the specification fails or the part misbehaves in use; **medium**, a row's
+margin or a project row (the design's own budget) fails; **low**, a measurement or bookkeeping fault.
 
-2. Rz in series with OUT1 blocks the hand-over charge
------------------------------------------------------
-With Rz between Cc and the gate-side node fed by the boost and the detector, their hand-over charge
-(Cc times the gate's jump, about 2-3 pC) had to pass 60-95 kOhm: OUT1 would hit a rail, the stage's
-current would run away, and the lift would be undone on release. Built instead: Rz on the OUT1 side,
-the Rz-Cc node brought out as the inner port CCN of ea_cs, os_detector and boost, and both hand-over
-currents applied there. The boost's CCN sink is a replica of the PMOS that feeds the gate (3/4 of its
-current, under the Cc / (Cc + C_gate) ratio), so it tracks the gate current at every corner; the
-detector's CCN copy sits behind a dead zone, off at idle. Runs: load_step (boost firings per edge, gate
-1 us after each edge, boost charge per edge), rows r2_undershoot, r2_overshoot, r2_boost_release.
+Figures come from the CI run named at the foot of this page: drawn blocks (pass_array, trim_dac, boost,
+comparator) extracted, the others schematic with estimated wire loads. A finding whose figure misses is
+listed in signoff/pending.
 
-3. The overshoot detector is a second linear loop
--------------------------------------------------
-The detector is always biased: VOUT, C2, its mirror, GATE and the follower form a loop with a gain near
-2 at mid frequencies. Breaking the loop only at the OTA's input would leave it closed. The top level now
-takes one sense line, VSNS, into the error amplifier, the detector and the comparator; loop_ac breaks
-that line (Tian's two-injection probe), so every return path is open at once, and reports the smallest
-phase margin over all unity-gain crossings (there are up to three: the main loop near 150-270 kHz and
-the detector path in the MHz range). Row r3_phase_margin.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 18 22
 
-4. A trim code found cold is wrong hot
---------------------------------------
-A DAC current that scales with the first stage's bias, into a pair in weak inversion, corrects an offset
-in proportion to absolute temperature, while the pair's threshold mismatch does not follow: a code found
-at -40 C over-corrects at 105 C (10 mV becomes 16 mV). The comparator now trims a voltage, not a
-current against gm, so that the input-referred step stays constant over temperature (see ip/comparator.sp
-and ip/trim_dac.sp), and the trip_reuse bench calibrates at -40 C and measures at 105 C with that code,
-and the reverse (project rows trip_reuse_cold_code_hot and trip_reuse_hot_code_cold).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run or row
+     - Latest figure
+   * - DR1
+     - 0 -> 10 mA: Cc carries OUT1 up with each boost, the stage undoes the lift and the comparator fires again for microseconds
+     - high
+     - The boost sinks CCN at 3/4 of its gate feed and the detector sources CCN past a dead zone, so Cc's charge moves with the gate
+     - load_step: dr1_boost_firings_up, dr1_boost_firings_dn, r2_boost_release
+     - @DR1@
+   * - DR2
+     - Nothing bounds the boost's charge per firing: the gate over-lifts during the comparator's release
+     - high
+     - Limiter from a PB mirror; a 20 pF charge bucket behind about 2 kOhm in its feed bounds the charge of one firing
+     - load_step: boost_q_per_firing_pc, overshoot_up_mv; dr2_small_step_release, dr2_small_step_overshoot
+     - @DR2@
+   * - DR3
+     - The follower droops n U_T ln(I/I_bleed) before a slow comparator acts
+     - high
+     - Threshold to COMP_N within 6 ns (capacitive speed-up in the first stage)
+     - comp_delay, comp_trigger_delay (drawn); r2_undershoot
+     - @DR3@
+   * - DR4
+     - The detector cannot pull 0.2 V of gate within the edge and the stage fights it
+     - high
+     - Current-mode detector, x6 onto GATE, dead-zone copy into CCN; overshoot sink on VOUT from the error amplifier's OVH flag
+     - load_step: dr4_gate_pull, r2_overshoot (and its low-supply row)
+     - @DR4@
+   * - DR5
+     - PSR at 1 kHz pinned to the bandwidth ceiling
+     - medium
+     - A floor of 150 kHz on the loop's crossing, phase paid by Rz
+     - loop_ac: dr5_ugf_floor, r3; psr: r4_psr_1k
+     - @DR5@
+   * - DR6
+     - Iq read with the comparator parked at its trip point draws crowbar current
+     - medium
+     - Iq in the operating state; the output chain starved while calibrating
+     - iq: r5_iq; comp_delay: comp_iq
+     - @DR6@
+   * - DR7
+     - The output overshoots at every power-up as GATE rides up with VIN
+     - high
+     - Start-up hold in ea_cs (GATE low, OUT1 high) until BIAS_OK
+     - startup: dr7_startup_peak, dr7_vref_late_peak
+     - @DR7@
+   * - DR8
+     - Leaving calibration fires the boost
+     - high
+     - BOOST_EN two clocks after CAL_EN falls; break-before-make input switches with dummies
+     - startup: dr8_peak_after_cal over 6 samples
+     - @DR8@
+   * - DR9
+     - No undershoot protection while calibrating or with CLK stopped
+     - medium
+     - None in the circuit: CAL_DONE is the power-good output and the core waits for it; with no clock the loop regulates statically
+     - startup: dr9_noclk_vout, dr9_cal_step_undershoot (reported, listed)
+     - @DR9@
+   * - DR10
+     - The search read a forced constant
+     - high
+     - COMP from the second stage through its own inverter, never forced
+     - trip: dr10_search_ok over 20 samples a corner
+     - @DR10@
+   * - S1
+     - boost_late_ns counted from the last entry into the band reads 0 for a chattering boost
+     - low
+     - Counted from the first entry after the edge, all conduction to the next edge
+     - load_step: r2_boost_release
+     - @S1@
+   * - S2
+     - Rz between Cc and the hand-over node blocks the hand-over charge
+     - medium
+     - Rz on the OUT1 side; CCN brought out as a port
+     - load_step: r2 rows
+     - @S2@
+   * - S3
+     - Breaking the loop at the OTA's input alone leaves the detector's loop closed
+     - medium
+     - One sense line VSNS; loop_ac breaks it and takes the smallest margin over every crossing
+     - loop_ac: r3_phase_margin, r3_phase_margin_high_supply
+     - @S3@
+   * - S4
+     - A current trim against a weak-inversion gm is wrong at the other temperature
+     - medium
+     - Voltage trim through source degeneration
+     - trip_reuse: trip_reuse_cold_code_hot, trip_reuse_hot_code_cold
+     - @S4@
+   * - CR1
+     - 3-5 fF of wiring on the comparator's nodes takes its delay from 4.35 to 6.52 ns
+     - high
+     - Output chain rebuilt as a current comparator with an 8-unit mirror switched in by BOOST_EN, 10 uA or more on every edge; wire loads in every schematic block
+     - comp_delay (schematic), comp_trigger_delay (drawn)
+     - @CR1@
+   * - CR2
+     - Row 2's worst crossing (ff, 1.62 V, 105 C) was no CI corner; the detector pulls 60 mV
+     - high
+     - Low-supply rows locked; pass array 1.0 mm (gate 235 fF lighter), overshoot sink
+     - load_step: r2_*_low_supply, dr4_gate_pull
+     - @CR2@
+   * - CR3
+     - After the falling edge the loop winds the gate below its no-load level and the output rings through 970 mV
+     - high
+     - NMOS sink on VOUT while the output is 15 mV or more above VREF (OVH from ea_ota)
+     - load_step: gate_windup_dn_mv, entry_dn_ns, r2_boost_release, dr1_boost_firings_dn
+     - @CR3@
+   * - CR4
+     - The boost over-lifts: 1.08 V after the rising edge, 20-25 mV high for 2 us
+     - medium
+     - Faster comparator release (CR1) and the charge bucket in the boost's feed
+     - load_step: overshoot_up_mv, vout_1us_up_mv, boost_q_per_firing_pc
+     - @CR4@
+   * - CR5
+     - Row 1 has 3 sigma to its window: the OTA's lvt mirror carries 84 % of the offset variance
+     - medium
+     - Mirror W = L = 8, stage at W = 40, L = 8
+     - dc_load: r1 rows (20 samples); make mc (200 samples, doc/mismatch.md)
+     - @CR5@
+   * - CR6
+     - Row 3 has 0.2 deg to spare at ss, -40 C, 1.98 V
+     - high
+     - Rz 31 kOhm and 5 pF from OUT1 to VIN; the high-supply row locked
+     - loop_ac: r3_phase_margin_high_supply, r3_phase_margin
+     - @CR6@
+
+@FOOT@

@@ -7,7 +7,8 @@
 * long the comparator holds COMP_N low (without the bucket the gate over-lifted by 40-50 mV)
 xrs VIN BS VSS sky130_fd_pr__res_high_po_0p35 l=1
 xcbk BS VSS sky130_fd_pr__cap_mim_m3_1 w=98.5 l=98.5
-* limiter, about 120 uA at tt from PB while the bucket is full; L = 1 keeps the drain node small
+* limiter from PB while the bucket is full; L = 1 keeps the drain node small, whose charge still
+* leads each firing (sense-resistor peaks of 250-375 uA in load_step)
 xmlim LS PB BS VIN sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * switch, standard threshold: a low-threshold switch leaked uA onto GATE at ff, 105 C
 xmsw SG COMP_N LS VIN sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58

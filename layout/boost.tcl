@@ -1,78 +1,198 @@
 # Boost layout
 source layout/common.tcl
 
-# Sizes from ip/boost.sp, one place each: {W per finger, fingers, L}
-set limiter {5 12 1}
+# Sizes from ip/boost.sp, one place each: MOS {W per finger, fingers, L}, resistors l, MIMs w = l
+set limiter {5 16 1}
 set switch {5 4 0.5}
-set replica {5 9 1}
+set replica {5 12 1}
 set replica_switch {5 3 0.5}
 set mirror {5 2 0.5}
+set bucket_r_l 1
+set replica_bucket_r_l 1.33
 set sense_l 1
-set replica_sense_l 1.64
+set bucket_c 98.5
+set replica_bucket_c 85.3
+set hold_c 22
 
-# Devices left to right: limiter side, replica side, then the CCN mirror; nets as in ip/boost.sp
+# Bottom plate beyond a MIM's w and l, from the generator
+set plate_extra_w 1.86
+set plate_extra_l 0.4
+
+# Devices left to right: replica feed, limiter beside its replica, switches, then the CCN mirror
 set row [list \
-    xrs res sky130_fd_pr__res_high_po_2p85 [list l $sense_l] {P VIN N BS B VSS} \
-    xmlim mos sky130_fd_pr__pfet_01v8 $limiter {S BS G PB D LS B VIN} \
-    xmsw mos sky130_fd_pr__pfet_01v8 $switch {S LS G COMP_N D GATE B VIN} \
-    xrsr res sky130_fd_pr__res_high_po_2p85 [list l $replica_sense_l] {P VIN N BSR B VSS} \
+    xrsr res sky130_fd_pr__res_high_po_0p35 [list l $replica_bucket_r_l] {P VIN N BSR B VSS} \
     xmlr mos sky130_fd_pr__pfet_01v8 $replica {S BSR G PB D LR B VIN} \
+    xmlim mos sky130_fd_pr__pfet_01v8 $limiter {S BS G PB D LS B VIN} \
+    xrs res sky130_fd_pr__res_high_po_0p35 [list l $bucket_r_l] {P VIN N BS B VSS} \
+    xrsg res sky130_fd_pr__res_high_po_2p85 [list l $sense_l] {P SG N GATE B VSS} \
+    xmsw mos sky130_fd_pr__pfet_01v8 $switch {S LS G COMP_N D SG B VIN} \
     xmswr mos sky130_fd_pr__pfet_01v8 $replica_switch {S LR G COMP_N D ND B VIN} \
     xmnd mos sky130_fd_pr__nfet_01v8 $mirror {S VSS G ND D ND B VSS} \
     xmnc mos sky130_fd_pr__nfet_01v8 $mirror {S VSS G ND D CCN B VSS}]
 
-set nets {VIN VSS GATE CCN COMP_N PB NB BS LS BSR LR ND}
-set ports {VIN 1 VSS 2 GATE 3 CCN 4 COMP_N 5 PB 6 NB 7}
+# Track levels from the row up. COMP_N sits lowest, under VIN, away from LS, PB and BS: 5 fF from COMP_N
+# onto PB was enough to lift the firing current 30%. The MIM nets sit on top, where their risers come down.
+set levels {COMP_N ND CCN GATE SG LR LS VIN PB BSR BS VSS}
+set ports {VIN 1 VSS 2 GATE 3 CCN 4 COMP_N 5 PB 6}
+set names {BS SG}
+
+# Widen a net's track to reach x
+proc widen {net x} {
+    global span
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] a b
+        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+
+# First x at or right of x0 where a riser down to the net's track crosses no pin's riser
+proc clear_x {x0 net} {
+    global risers level
+    set k [dict get $level $net]
+    set x $x0
+    while 1 {
+        set ok 1
+        foreach {rx rk} $risers {
+            if {$rk > $k && abs($rx - $x) < 0.8} {
+                set ok 0
+                break
+            }
+        }
+        if {$ok} {
+            return $x
+        }
+        set x [expr {$x + 0.1}]
+    }
+}
 
 cell_begin boost
 
-# Place the row; every pin rises on metal3 to its net's metal2 track above
+# Place the row
 set device_y 0.0
-set track_base 5.0
-set pitch 0.9
 set x 0.0
 set pins_all {}
+set placed [dict create]
 foreach {name kind gencell size nets_of} $row {
-    if {$kind eq "res"} {
-        set pins [resistor $name $gencell [expr {$x + 3.0}] $device_y {*}$size]
-    } else {
-        lassign $size w nf l
-        set pins [mos $name $gencell [expr {$x + 0.5 + $nf * ($l + 0.29) / 2.0 + 2.0}] $device_y \
-            w $w l $l nf $nf]
+    switch $kind {
+        res {
+            set pins [resistor_axial $name $gencell [expr {$x + 3.0}] $device_y {*}$size]
+        }
+        default {
+            lassign $size w nf l
+            set pins [mos $name $gencell [expr {$x + 0.5 + $nf * ($l + 0.29) / 2.0 + 2.0}] $device_y \
+                w $w l $l nf $nf]
+        }
     }
     lappend pins_all $pins $nets_of
+    dict set placed $name $pins
     set x [expr {[lindex [dict get $pins box] 2] + 1.8}]
 }
-set right $x
 
-# Tracks sit above the tallest device
-set top 0
+# Track heights above the tallest device
+set top -100
+set bottom 100
 foreach {pins nets_of} $pins_all {
     set top [expr {max($top, [lindex [dict get $pins box] 3])}]
+    set bottom [expr {min($bottom, [lindex [dict get $pins box] 1])}]
 }
 set track_y [dict create]
+set level [dict create]
 set k 0
-foreach net $nets {
-    dict set track_y $net [expr {$top + 1.5 + $k * $pitch}]
+foreach net $levels {
+    dict set track_y $net [expr {$top + 1.5 + $k * 0.9}]
+    dict set level $net $k
     incr k
 }
 
+# Raise every pin to its net's track
+set span [dict create]
+set risers {}
 foreach {pins nets_of} $pins_all {
     foreach {pin net} $nets_of {
         lassign [dict get $pins $pin] px py
         riser $px $py [dict get $track_y $net]
+        widen $net $px
+        lappend risers $px [dict get $level $net]
     }
 }
 
-# Tracks and ports
-set left -1.0
-foreach net $nets {
+# Hold capacitor left of the row, mirrored so its top plate faces the row
+set hold_w [expr {$hold_c + $plate_extra_w}]
+set hold_h [expr {$hold_c + $plate_extra_l}]
+set hold_right [expr {[lindex [dict get $placed xrsr box] 0] - 4.0}]
+set hold [mim xcpb [expr {$hold_right - $hold_w / 2.0}] [expr {$bottom + $hold_h / 2.0}] 1 \
+    w $hold_c l $hold_c wmax $hold_c lmax $hold_c]
+
+# Join its top plate to PB on the right, its bottom plate to VIN on the left
+set y [dict get $track_y PB]
+set xp [snap5 [expr {[lindex [dict get $hold plate] 2] + 2.0}]]
+rect m4 [expr {[lindex [dict get $hold T] 2] - 1.0}] [expr {$y - 0.3}] [expr {$xp + 0.205}] [expr {$y + 0.3}]
+via3_at $xp $y
+stack_at $xp $y
+rect m3 [expr {$xp - 0.3}] [expr {$y - 0.3}] [expr {$xp + 0.3}] [expr {$y + 0.3}]
+widen PB $xp
+set y [dict get $track_y VIN]
+set xv [snap5 [expr {[lindex [dict get $hold plate] 0] - 2.0}]]
+rect m4 [expr {$xv - 0.205}] [expr {$y - 0.3}] [expr {[lindex [dict get $hold B] 2] + 0.016}] [expr {$y + 0.3}]
+via3_at $xv $y
+stack_at $xv $y
+rect m3 [expr {$xv - 0.3}] [expr {$y - 0.3}] [expr {$xv + 0.3}] [expr {$y + 0.3}]
+widen VIN $xv
+
+# Buckets above the tracks: replica over the hold capacitor, main bucket to its right
+set plate_gap 2.0
+set bucket_y [expr {max([lindex [dict get $hold plate] 3] + 3.0, [dict get $track_y VSS] + 3.0)}]
+set left [lindex [dict get $hold plate] 0]
+set replica_w [expr {$replica_bucket_c + $plate_extra_w}]
+set replica_h [expr {$replica_bucket_c + $plate_extra_l}]
+set bucket_w [expr {$bucket_c + $plate_extra_w}]
+set bucket_h [expr {$bucket_c + $plate_extra_l}]
+set replica_bucket [mim xcbkr [expr {$left + $replica_w / 2.0}] [expr {$bucket_y + $replica_h / 2.0}] 0 \
+    w $replica_bucket_c l $replica_bucket_c wmax $replica_bucket_c lmax $replica_bucket_c]
+set bucket_left [expr {[lindex [dict get $replica_bucket plate] 2] + $plate_gap}]
+set bucket [mim xcbk [expr {$bucket_left + $bucket_w / 2.0}] [expr {$bucket_y + $bucket_h / 2.0}] 0 \
+    w $bucket_c l $bucket_c wmax $bucket_c lmax $bucket_c]
+
+# Bring each plate down on metal4 below the buckets, then on metal3 to its track
+set pad_y [expr {$bucket_y - 2.0}]
+set bsr_x [lindex [dict get $placed xmlr S] 0]
+set bs_x [expr {max([lindex [dict get $placed xrs N] 0], [lindex [dict get $bucket T] 0] + 0.6)}]
+lassign [dict get $replica_bucket B] x0 y0 x1 y1
+set replica_strip_x [expr {($x0 + $x1) / 2.0}]
+lassign [dict get $bucket B] x0 y0 x1 y1
+set strip_x [expr {($x0 + $x1) / 2.0}]
+foreach {net cap plate x} [list \
+    BSR $replica_bucket T $bsr_x \
+    BS $bucket T $bs_x \
+    VSS $replica_bucket B $replica_strip_x \
+    VSS $bucket B $strip_x] {
+    set x [snap5 [clear_x $x $net]]
+    set plate_y0 [lindex [dict get $cap $plate] 1]
+    rect m4 [expr {$x - 0.5}] [expr {$pad_y - 0.3}] [expr {$x + 0.5}] [expr {$plate_y0 + 1.0}]
+    via3_at $x $pad_y
+    riser $x $pad_y [dict get $track_y $net]
+    widen $net $x
+    puts "layout: $net plate down at x = $x"
+}
+
+# Tracks, ports and names
+foreach net $levels {
     set y [dict get $track_y $net]
+    lassign [dict get $span $net] a b
+    set a [expr {$a - 0.5}]
+    set b [expr {max($b + 0.5, $a + 2.0)}]
     if {[dict exists $ports $net]} {
-        pin $net m2 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}] [dict get $ports $net]
+        pin $net m2 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}] [dict get $ports $net]
     } else {
-        track $left $right $y
+        track $a $b $y
+        if {$net in $names} {
+            set_box $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
+            label $net c m2
+        }
     }
+    puts "layout: track $net from $a to $b at $y"
 }
 
 cell_end

@@ -131,7 +131,7 @@ proc mos {name gencell x y args} {
     set fingers [dict get $args nf]
     set length [dict get $args l]
     load $def
-    lassign [paint_box nmos,pmos -100 -100 100 100] cx0 cy0 cx1 cy1
+    lassign [paint_box nmos,pmos,nmoslvt,pmoslvt -100 -100 100 100] cx0 cy0 cx1 cy1
     set pad [paint_box metal1 $cx0 [expr {$cy1 + 0.01}] $cx1 [expr {$cy1 + 0.5}]]
     set ring [paint_box metal1 $cx0 -100 $cx1 [expr {$cy0 - 0.01}]]
     load $::top_cell
@@ -233,4 +233,69 @@ proc cell_end {} {
     file mkdir build/gds
     gds write build/gds/$cell.gds
     puts "layout: wrote build/gds/$cell.gds"
+}
+
+# Place a poly resistor of any width with pins over its axis: P stacked on the top end, N jogged right
+# on metal1, B on the ring's bottom metal drawn out left; returns like resistor
+proc resistor_axial {name gencell x y args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args viagb 100]
+    load $def
+    set contact [paint_box xpolycontact -0.3 -100 0.3 -0.2]
+    set top [paint_box metal1 -0.3 0.2 0.3 100]
+    set bottom [paint_box metal1 -0.3 [lindex $contact 1] 0.3 -0.2]
+    set ring [paint_box metal1 -2 -100 2 [expr {[lindex $contact 1] - 0.01}]]
+    puts "layout: $name ends $top $bottom ring $ring"
+    load $::top_cell
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    lassign [device_box $name] bx0 by0 bx1 by1
+    set yp [expr {$y + ([lindex $top 1] + [lindex $top 3]) / 2.0}]
+    set yn [expr {$y + ([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
+    set yb [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    set xn [expr {$x + 0.8}]
+    set xb [expr {$x - 1.15}]
+    stack_at $x $yp
+    rect m1 [expr {$x + [lindex $bottom 0]}] [expr {$yn - 0.14}] [expr {$xn + 0.19}] [expr {$yn + 0.14}]
+    stack_at $xn $yn
+    rect m1 [expr {$xb - 0.19}] [expr {$y + [lindex $ring 1]}] [expr {$x + [lindex $ring 2]}] \
+        [expr {$y + [lindex $ring 3]}]
+    stack_at $xb $yb
+    return [dict create P [list $x $yp] N [list $xn $yn] B [list $xb $yb] box [list $bx0 $by0 $bx1 $by1]]
+}
+
+# Draw a metal3 to metal4 contact centred on a point
+proc via3_at {x y} {
+    set x [snap5 $x]
+    set y [snap5 $y]
+    set_box [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    sky130::via3_draw
+}
+
+# Place a MIM capacitor, origin at x y, mirrored left to right if flip; returns the boxes of its top
+# plate (T, metal4), of its bottom plate's metal4 strip (B), of its bottom plate (plate, metal3) and the cell
+proc mim {name x y flip args} {
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$args]
+    load $def
+    set top [paint_box mimcc -200 -200 200 200]
+    set strip [paint_box via3 -200 -200 200 200]
+    set plate [paint_box metal3 -200 -200 200 200]
+    load $::top_cell
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $def h child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $def child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+    set boxes [dict create box [device_box $name]]
+    foreach {key local} [list T $top B $strip plate $plate] {
+        lassign $local x0 y0 x1 y1
+        if {$flip} {
+            lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+        }
+        dict set boxes $key [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    puts "layout: $name plates [dict get $boxes T] strip [dict get $boxes B] bottom [dict get $boxes plate]"
+    return $boxes
 }
