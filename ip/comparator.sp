@@ -48,7 +48,7 @@
 *     ratio exactly to xmi1ns below. The current that pulls Y down when the stage steers; the largest share
 *     of the budget (14 uA) because it sets the delay most directly (3 -> 5 uA: 4.4 -> 2.0 ns, first cut).
 *   xm5 xm6 nfet_01v8 W=2 L=0.5: small for a small X load; their offset counts divided by stage 1's gain.
-*   xm7 xm8 pfet_01v8_lvt W=4 L=1, gates on G8, the average of D5 and Y through xra/xrb (150 kOhm each):
+*   xm7 xm8 pfet_01v8_lvt W=4 L=1, gates on G8, the average of D5 and Y through xra/xrb (200 kOhm each):
 *     - at DC the loads are a matched pair with the common mode held (at balance D5 = Y = G8 and the four
 *       devices carry half the tail each), so the trip sits where stage 1 is balanced: no fixed-source
 *       ratio (PB against NB) enters the trip point. A PB source in place of xm8 gave +9.6 mV of systematic
@@ -57,37 +57,31 @@
 *       current xm6 gains. A plain mirror (xm8's gate on D5) puts the mirror pole in the fire path; a
 *       mirror with a low-passed gate remembers the idle state, in which xm5 carries the whole tail, and
 *       holds Y up: 16 ns.
-*     - the average keeps Y in its linear range at idle (0.4 V above the trip level, not at VIN), so the
-*       fire needs a small swing. 150 kOhm rather than 200: Y rests nearer the trip level (fire 5.1 ->
-*       3.5 ns at tt, 8 mV/ns, in a trial of this output stage).
+*     - the average keeps Y in its linear range at idle (1.59 V, 0.4 V above the trip level, not at VIN),
+*       so the fire needs a small swing. Y moves 19 mV per mV at the input at the trip point.
 *     lvt: D5/Y sit 0.6 V (tt) to 0.9 V (ss, -40 C) below VIN, which keeps xm5/xm6 out of triode at 1.62 V.
 *     W L = 4 um2: 10.9 mV um / 2 per device, about 1.3 mV at the input through stage 1's gain.
-* Output: P1's current against PB units at Z1, through a mirror whose gain is 1 while calibrating and 8 in
-*   operation, then plain gates. The wired first cut starved its inverters to 1.1 uA; with 3-5 fF a node
-*   that took 6.5-7.2 ns (tt, ff_hot at 1.62 V).
-*   xmi1p: lvt PMOS W=1.12 L=1 on Y, the replica of xm8 as before (its threshold is Y's balanced level),
-*     under a PB-gated pfet_01v8 W=2 L=0.5 (about 7 uA at most). Its drain DN is a diode xmdn.
-*   xmdn and the mirror units xmm*: identical nfet_01v8 W=0.42 L=0.15, small so that DN stays light, each
-*     unit cascoded onto Z1. A longer diode (L=0.5) against short units spread the slow trip point over
-*     16 mV across the corners (the L ratio moves with process and temperature); equal devices keep it
-*     within 4 mV.
-*   xmr* pfet_01v8 W=0.42 L=1 from PB (1.2-1.5 uA each) pull Z1 up. Units 1-7 of both sides join only while
-*     BOOST_EN is high, through the cascodes xmcb and xmrb gated by BENP/BENB: the mirror and the
-*     reference scale by the same count of identical units, so the ratio that sets the threshold is
-*     the same in calibration and operation, and Z1's edges carry 8 x 1.2 uA or more in operation.
-*     While calibrating, the parked comparator draws one unit through Z1 besides P1's current: 15.7 to
-*     17.8 uA in the trip bench's last search step, against 13.0 uA at rest.
-*     The cascodes keep Z1's swing off the units' drains, and so off DN and PB.
-*   xmi2p: a second replica on D5 (PB starver W=4 L=0.5 behind the BENB switch xmi2sw), in operation only:
-*     D5 falls on the release, so it pulls Z1 up without waiting for DN to discharge. At balance it
-*     adds one part in nine to the reference, a fraction of a mV at the input.
-*   xmk*: keeper, a starved inverter from Z2 back onto Z1 (W=0.42 L=8 starvers, about 0.15 uA): the parked
-*     comparator latches Z1/Z2 to the rails, so the gates after them draw nothing.
-*   xmian/xmiap: Z2 = NOT Z1, starved by an NB and a PB unit while calibrating (Z1 may rest part-way
-*     there) and bypassed by BENP/BENB switches in operation.
-*   xmicn/xmicp: COMP = NOT Z1, COMP's own inverter, always starved (the trim logic reads it at 1 us a
-*     step; never forced).
-*   xmn*: NAND2 of Z2 and BENP: COMP_N falls on fire only while BOOST_EN = 1. W=4 for the boost's gates.
+* Output: a current-starved inverter on Y, a latch-assisted starved inverter, then COMP and the gate.
+*   xmi1*: lvt PMOS W=1.12 L=1 on Y under a PB-gated starving pfet_01v8 W=4 L=0.5 (some uA, the fire
+*     direction), NMOS pull-down under an NB unit (nfet_01v8 W=2 L=4, 1.1 uA). The NMOS starving device
+*     bounds the crowbar current to 1.1 uA while Y sits at the trip level (calibration parks the comparator
+*     there). The PMOS is a replica of xm7/xm8 (lvt, same L) near their current density, so the
+*     inverter's threshold is Y's balanced level: 1.09 uA in W = 1.12 against 3.35 uA in W = 4 (op at tt,
+*     INP at the trip), 1.16 x theirs; with it the systematic offset is -0.2 mV
+*     at tt, within 0.5 mV from -40 to 105 C (+2.2 mV at ss, -40 C; the search takes it out).
+*   xmia*: starved inverter Z1 -> Z2, NB-gated nfet_01v8 W=2 L=0.15 (about 5 uA, also the fire edge's
+*     pull-down) and PB-gated pfet_01v8 W=0.42 L=0.15; a minimum NMOS starver (0.6 uA) made Z2's fall the
+*     slowest step: 6.2 ns instead of 1.1 ns.
+*   xmk*: keeper, a starved inverter from Z2 back onto Z1 (W=0.42 L=8 starvers, about 0.15 uA against
+*     I1's 1.1 uA). Without it the parked comparator left Z1 at 1.0 V and Z2 at 0.8 V, and the plain
+*     inverters after them drew 10 uA (23 uA in the search's last step, one mismatch sample); with it Z1/Z2
+*     latch to the rails and the parked current stays at the rest value. It adds about 0.2 mV of
+*     hysteresis at the input (L=4 starvers: 1 mV, and a 0.6 mV shift from -40 to 105 C).
+*   xmic*: COMP's own inverter from Z2 (COMP is never forced: the trim logic reads it); sharing I1 and the
+*     latch with the COMP_N path makes the calibrated threshold exactly the boost's threshold.
+*   xmib*: plain inverter (Z3 = fire); xmna* NAND2 of Z3 and BOOST_EN: COMP_N falls on fire only while
+*     BOOST_EN = 1, and xmnbp holds it high otherwise. BOOST_EN = 0 during calibration also opens the
+*     NAND's pull-down, so it draws nothing while parked. NMOS W=2 in series, PMOS W=2 for COMP_N's load.
 * Input switch (break-before-make), with dummies:
 *   CAL_EN -> xmc1 (CALB) -> xmc2 (CALP); two NOR gates cross-coupled through two inverters each make the
 *   non-overlapping phases OPP/OPB (operate: VOUT onto G1) and CALX/CALXB (calibrate: TAP onto G1).
@@ -95,7 +89,7 @@
 *   standard-threshold devices barely conduct at ss, -40 C; lvt gives about 20 kOhm. Dummies at G1 of half
 *   width, source and drain on G1, driven in antiphase, take back the channel charge of each switch.
 * BOOST_EN -> xmb1 (BENB) -> xmb2 (BENP).
-* Supply at rest (INP = 1.000 V, 30 mV above the trip, 27 C): 13.0 uA, trim_dac's 1.55 uA included (it
+* Supply at rest (INP = 1.000 V, 30 mV above the trip, 27 C): 12.7 uA, trim_dac's 1.55 uA included (it
 *   flows through the pair); spec 14 uA. Delay: see benches/comp_delay.sp.
 * Logic inputs, phase generator and output gates: nfet_01v8 W=0.42 L=0.15 (minimum) with pfet_01v8 twice as
 *   wide for even edges; they switch at the logic's 1 us steps or drive one gate, so nothing larger is needed.
@@ -160,56 +154,30 @@ xm5 D5 X2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 xm6 Y X1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 D5 G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 Y G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra D5 G8 VSS sky130_fd_pr__res_high_po_0p35 l=150
-xrb Y G8 VSS sky130_fd_pr__res_high_po_0p35 l=150
-* --- output: P1 (replica on Y) into the diode DN, mirrored onto Z1 against PB units
-xmi1ps I1P PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1p DN Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xmdn DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror and reference units: unit 0 always, units 1-7 in operation
-xmm0 MCA DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm1 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm2 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm3 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm4 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm5 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm6 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmm7 MCB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmca Z1 VIN MCA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcb Z1 BENP MCB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr0 RCA PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr1 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr2 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr3 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr4 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr5 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr6 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr7 RCB PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmra Z1 VSS RCA VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmrb Z1 BENB RCB VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* D5's replica pulls Z1 up on the release, in operation only
-xmi2ps I2S PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi2sw I2P BENB I2S VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi2p Z1 D5 I2P VIN sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-* Z2, the keeper, COMP and the NAND with BOOST_EN
-* Z2: starved by an NB unit and a PB unit while calibrating, bypassed in operation
-xmian Z2 Z1 ZN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmians ZN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmianb ZN BENP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmiap Z2 Z1 ZP VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmiaps ZP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmiapb ZP BENB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra D5 G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
+xrb Y G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
+* --- output inverter on Y, current-starved (replica of xm8 at its current density)
+xmi1ps I1P PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xmi1n Z1 Y I1N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi1ns I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- Z1 -> Z2 (starved, with the keeper) -> COMP and Z3 (fire) -> NAND with BOOST_EN -> COMP_N
+xmiaps IAP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiap Z2 Z1 IAP VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmian Z2 Z1 IAN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmians IAN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.15 uA against I1's 1.1 uA), so that Z1/Z2
+* latch to the rails instead of resting mid-way while the search parks Y on the threshold
 xmkps KP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkp Z1 Z2 KP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn Z1 Z2 KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkns KN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* COMP from Z1, always starved: only the trim logic reads it, at 1 us a step
-xmicn COMP Z1 CN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmicns CN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmicp COMP Z1 CP VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmicps CP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnan COMP_N Z2 NDM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnab NDM BENP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnap COMP_N Z2 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmicn COMP Z2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmicp COMP Z2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmibn Z3 Z2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmibp Z3 Z2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnan COMP_N Z3 NDM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnab NDM BENP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnap COMP_N Z3 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnbp COMP_N BENP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends comparator

@@ -33,9 +33,10 @@ proc mim {name w l x y} {
 proc narrow_resistor {name gencell x y args} {
     set def [magic::gencell_makecell sky130::$gencell {*}$args viagb 100]
     load $def
-    set top [paint_box metal1 -0.5 0.2 0.5 100]
-    set bottom [paint_box metal1 -0.5 -100 0.5 -0.2]
-    set ring [paint_box metal1 -0.5 -100 0.5 [expr {[lindex $bottom 1] - 0.01}]]
+    # Search the whole body: a resistor of 200 um reaches past 100 um from its centre
+    set top [paint_box metal1 -0.5 0.2 0.5 1000]
+    set bottom [paint_box metal1 -0.5 -1000 0.5 -0.2]
+    set ring [paint_box metal1 -0.5 -1000 0.5 [expr {[lindex $bottom 1] - 0.01}]]
     load $::top_cell
     box values 0 0 0 0
     getcell $def child 0 0 parent [um $x] [um $y]
@@ -53,74 +54,6 @@ proc narrow_resistor {name gencell x y args} {
     rect m1 [expr {$x + [lindex $bottom 0]}] [expr {$yn - 0.13}] [expr {$x + 0.7}] [expr {$yn + 0.13}]
     return [dict create P [list [expr {$x - 0.7}] $yp] N [list [expr {$x + 0.7}] $yn] \
         B [list $x $yb] box [list $bx0 $by0 $bx1 $by1]]
-}
-
-# Place a MOS as common.tcl's mos does, with the low-threshold channel layers found too
-proc any_mos {name gencell x y args} {
-    set def [magic::gencell_makecell sky130::$gencell {*}$args botc 0 viagb 100]
-    set fingers [dict get $args nf]
-    set length [dict get $args l]
-    load $def
-    lassign [paint_box nmos,pmos,nmoslvt,pmoslvt -100 -100 100 100] cx0 cy0 cx1 cy1
-    set pad [paint_box metal1 $cx0 [expr {$cy1 + 0.01}] $cx1 [expr {$cy1 + 0.5}]]
-    set ring [paint_box metal1 $cx0 -100 $cx1 [expr {$cy0 - 0.01}]]
-    load $::top_cell
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-    lassign [device_box $name] bx0 by0 bx1 by1
-    set xs [expr {$bx0 - 0.45}]
-    set xd [expr {$bx1 + 0.45}]
-
-    if {$fingers == 1} {
-        # Run source and drain out sideways
-        set ys [expr {$y + $cy0 + 0.13}]
-        set yd $ys
-        rect m1 [expr {$xs - 0.19}] [expr {$y + $cy0}] [expr {$x + $cx0 - 0.03}] [expr {$y + $cy0 + 0.26}]
-        rect m1 [expr {$x + $cx1 + 0.03}] [expr {$y + $cy0}] [expr {$xd + 0.19}] [expr {$y + $cy0 + 0.26}]
-    } else {
-        # Strap sources (even columns) low, drains (odd columns) high
-        set mid [expr {$y + ($cy0 + $cy1) / 2.0}]
-        set s0 [expr {$y + $cy0 + 0.1}]
-        set s1 [expr {$mid - 0.15}]
-        set d0 [expr {$mid + 0.15}]
-        set d1 [expr {$y + $cy1 - 0.1}]
-        set pitch [expr {$length + 0.29}]
-        for {set k 0} {$k <= $fingers} {incr k} {
-            set xc [expr {$x + $cx0 - 0.145 + $k * $pitch}]
-            if {$k % 2 == 0} {
-                via1 [expr {$xc - 0.13}] [expr {$s0 + 0.05}] [expr {$xc + 0.13}] [expr {$s1 - 0.05}]
-                set last_s $xc
-            } else {
-                via1 [expr {$xc - 0.13}] [expr {$d0 + 0.05}] [expr {$xc + 0.13}] [expr {$d1 - 0.05}]
-                set last_d $xc
-            }
-        }
-        rect m2 [expr {$xs - 0.19}] $s0 [expr {$last_s + 0.18}] $s1
-        rect m2 [expr {$x + $cx0 - 0.145 + $pitch - 0.18}] $d0 [expr {$xd + 0.19}] $d1
-        set ys [expr {$s0 + 0.19}]
-        set yd [expr {$d1 - 0.19}]
-
-        # Join the gate pads
-        rect m1 [expr {$x + [lindex $pad 0]}] [expr {$y + [lindex $pad 1]}] \
-            [expr {$x + [lindex $pad 2]}] [expr {$y + [lindex $pad 3]}]
-    }
-    stack_at $xs $ys
-    stack_at $xd $yd
-
-    # Gate up past the ring
-    set xg [expr {$x + ([lindex $pad 0] + [lindex $pad 2]) / 2.0}]
-    set yg [expr {$by1 + 0.45}]
-    rect m1 [expr {$xg - 0.13}] [expr {$y + [lindex $pad 1]}] [expr {$xg + 0.13}] [expr {$yg + 0.19}]
-    stack_at $xg $yg
-
-    # Body from the ring's bottom metal
-    set xb [expr {$bx0 + 0.35}]
-    set yb [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
-    stack_at $xb $yb
-
-    return [dict create S [list $xs $ys] D [list $xd $yd] G [list $xg $yg] B [list $xb $yb] \
-        box [list $bx0 $by0 $bx1 $by1]]
 }
 
 # ---- Devices from the schematic
@@ -155,9 +88,6 @@ puts "layout: [llength $devices] devices read from ip/comparator.sp"
 set row_mos {}
 set row_top {}
 set split_done 0
-# Bottom row order: input switch, the analog core, then the logic gates at the far end
-set first [lsearch -index 0 $devices xmsopn]
-set devices [concat [lrange $devices $first end] [lrange $devices 0 [expr {$first - 1}]]]
 foreach device $devices {
     lassign $device name model nodes params
     if {[string match "*nfet*" $model] || [string match "*pfet*" $model]} {
@@ -200,6 +130,33 @@ foreach item $row_mos {
 }
 set row_mos $grouped
 
+# Order the core along the fast path so that G1, X1/X2, Y, D5, DN, Z1 and Z2 each span a few
+# neighbours; the logic stays at the left, the starvers at the right. Names that the schematic does not
+# hold are passed over, so the order serves the output chain with or without its mirror units.
+set core_order {
+    xmt1 xmt2a xmsopn xmsopp xmdopn xmdopp xmscn xmscp xmdcn xmdcp
+    xdm0 xm1a xm2a xm1b xdm1 xm5 xm6 xm8 xmi1p xm7 xmi1ps xmi1n xmi1ns xmdn
+    xmm0 xmm1 xmm2 xmm3 xmm4 xmm5 xmm6 xmm7 xmi2ps xmi2sw xmca xmcb xmi2p
+    xmian xmiap xmkp xmkn xmicn xmicp xmibn xmibp xmnan xmnap xmnab xmnbp
+    xmra xmrb xmr0 xmr1 xmr2 xmr3 xmr4 xmr5 xmr6 xmr7
+    xmians xmianb xmiaps xmiapb xmkps xmkns xmicns xmicps
+}
+set ordered {}
+foreach item $row_mos {
+    if {[lindex $item 0] ni $core_order} { lappend ordered $item }
+}
+set skipped {}
+foreach name $core_order {
+    set i [lsearch -index 0 $row_mos $name]
+    if {$i < 0} {
+        lappend skipped $name
+        continue
+    }
+    lappend ordered [lindex $row_mos $i]
+}
+set row_mos $ordered
+if {[llength $skipped] > 0} { puts "layout: not in the schematic, passed over: $skipped" }
+
 # Interleave the pair's resistors: loads ABBA, degeneration ABBA, each in two series halves
 proc res_halves {a b} {
     lassign $a na kind_a ma nodes_a la
@@ -216,28 +173,83 @@ proc res_halves {a b} {
 set top_sorted {}
 set by_name [dict create]
 foreach item $row_top { dict set by_name [lindex $item 0] $item }
-lappend top_sorted {*}[res_halves [dict get $by_name xrl1] [dict get $by_name xrl2]]
+# Turn the common-mode resistors so that D5 and Y meet them at their lower ends, by the channel
+proc turned {item} {
+    lassign $item n kind model nodes size
+    lassign $nodes p q sub
+    return [list $n $kind $model [list $q $p $sub] $size]
+}
 lappend top_sorted {*}[res_halves [dict get $by_name xr1] [dict get $by_name xr2]]
+lappend top_sorted [turned [dict get $by_name xra]]
+lappend top_sorted {*}[res_halves [dict get $by_name xrl1] [dict get $by_name xrl2]]
+lappend top_sorted [turned [dict get $by_name xrb]]
 foreach item $row_top {
-    if {[lindex $item 0] ni {xrl1 xrl2 xr1 xr2}} { lappend top_sorted $item }
+    if {[lindex $item 0] ni {xrl1 xrl2 xr1 xr2 xra xrb}} { lappend top_sorted $item }
 }
 
 cell_begin comparator
 
+# Top edge of a generated device above its origin, in um
+proc device_top {gencell args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args botc 0 viagb 100]
+    load $def
+    select top cell
+    set top [lindex [box_um] 3]
+    select clear
+    load $::top_cell
+    return $top
+}
+
 # ---- Bottom row: every MOS, pins on metal3 stacks
+# Align the devices' top edges so that every pin's riser to the channel stays short
+set row_top_edge 0.0
+set tops {}
+foreach item $row_mos {
+    lassign $item name model nodes size fingers
+    set top [device_top $model w [dict get $size w] l [dict get $size l] nf $fingers]
+    lappend tops $top
+    set row_top_edge [expr {max($row_top_edge, $top)}]
+}
 set pins_all {}
 set x 0.0
-foreach item $row_mos {
+foreach item $row_mos top $tops {
     lassign $item name model nodes size fingers
     set gencell [string map {sky130_fd_pr__ ""} $model]
     set l [dict get $size l]
-    set pins [any_mos $name sky130_fd_pr__$gencell [expr {$x + 0.5 + $fingers * ($l + 0.29) / 2.0 + 2.0}] 0.0 \
+    set y [snap5 [expr {$row_top_edge - $top}]]
+    set pins [mos $name sky130_fd_pr__$gencell [expr {$x + 0.5 + $fingers * ($l + 0.29) / 2.0 + 2.0}] $y \
         w [dict get $size w] l $l nf $fingers]
     lassign $nodes d g s b
     lappend pins_all $pins [list D $d G $g S $s B $b]
+    if {$name eq "xm5"} { set stage2_left [lindex [dict get $pins box] 0] }
     set x [expr {[lindex [dict get $pins box] 2] + 1.8}]
 }
 set bottom_right $x
+
+# Join the mirror units' gates to the diode's on metal1 above the row: one riser for DN, not nine
+set strap {}
+set kept {}
+foreach {pins nets_of} $pins_all {
+    if {[dict get $nets_of G] eq "DN"} {
+        lappend strap [dict get $pins G]
+        if {[dict get $nets_of D] ne "DN"} {
+            # Widen the gate's metal3 pad, which has no riser now, to the minimum area
+            lassign [dict get $pins G] xg yg
+            rect m3 [expr {$xg - 0.25}] [expr {$yg - 0.25}] [expr {$xg + 0.25}] [expr {$yg + 0.25}]
+            dict unset nets_of G
+        }
+    }
+    lappend kept $pins $nets_of
+}
+set pins_all $kept
+if {[llength $strap] > 1} {
+    set strap [lsort -real -index 0 $strap]
+    lassign [lindex $strap 0] xa ya
+    lassign [lindex $strap end] xb yb
+    if {abs($ya - $yb) > 0.001} { puts "Error: the DN gates are not in one line ($ya, $yb)" }
+    rect m1 [expr {$xa - 0.13}] [expr {$ya - 0.13}] [expr {$xb + 0.13}] [expr {$ya + 0.13}]
+    puts "layout: DN gates strapped from [format %.1f $xa] to [format %.1f $xb]"
+}
 set bottom_top 0
 foreach {pins nets_of} $pins_all {
     set bottom_top [expr {max($bottom_top, [lindex [dict get $pins box] 3])}]
@@ -246,12 +258,13 @@ puts "layout: bottom row of [llength $row_mos] devices, [format %.1f $bottom_rig
 
 # ---- Top row: resistors and MIMs above two channels, pins down to the upper one
 set lower_base [expr {$bottom_top + 1.5}]
-set lower_height 36.0
+set lower_height 19.5
 set upper_base [expr {$lower_base + $lower_height + 2.0}]
-set upper_height 12.0
+set upper_height 9.0
 set top_y [expr {$upper_base + $upper_height + 3.0}]
 set pins_top {}
-set x 0.0
+# Start the row so that the loads' lower ends (X1, X2) land over the pair's drains and stage 2
+set x [expr {$stage2_left - 40.0}]
 foreach item $top_sorted {
     lassign $item name kind model nodes size
     if {$kind eq "res"} {
@@ -338,9 +351,10 @@ proc pack {span_name base pitch} {
     }
     set order [lsort -real -index 1 $order]
 
-    # The fast nodes take the tracks nearest the devices, one row each
+    # The fast nodes take the tracks nearest the devices, one row each; Z2 packs with the slow nets,
+    # away from Z1, whose fall it would otherwise slow through their coupling
     set first {}
-    foreach net {dn z1 Z1 DN Y X1 X2 D5 G8 Z2 G1 T2 MCA MCB RCA RCB I1P} {
+    foreach net {Z1 DN Y X1 X2 D5 G8 G1 T2 MCA MCB RCA RCB I1P} {
         set i [lsearch -index 0 $order $net]
         if {$i >= 0} {
             lappend first [lindex $order $i]
@@ -369,10 +383,19 @@ proc pack {span_name base pitch} {
     }
     return [list $track_y [llength $row_end]]
 }
-foreach net [dict keys $ports] {
+# Run the slow ports along the whole block; the others stay on their own spans
+foreach net {VIN VSS NB PB} {
     if {[dict exists $lower $net]} {
         lassign [dict get $lower $net] a b
         dict set lower $net [list -1.0 [expr {max($b, $right)}]]
+    }
+}
+foreach net {X1 X2 Y D5 G8 DN Z1 Z2 T2 COMP_N} {
+    foreach which {lower upper} {
+        if {[dict exists [set $which] $net]} {
+            lassign [dict get [set $which] $net] a b
+            puts "layout: $net $which span [format %.1f $a] to [format %.1f $b]"
+        }
     }
 }
 lassign [pack lower $lower_base 0.9] lower_y lower_count

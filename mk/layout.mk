@@ -11,7 +11,7 @@ gds: $(LAYOUT_GDS)
 
 # Magic goes on after a script error and the kit's via procedures only warn, so the log is read: any
 # error or undersized via fails the cell, and so does a missing GDS.
-build/gds/%.gds: layout/%.tcl layout/common.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl ip/%.sp
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	@echo "magic: $<"
