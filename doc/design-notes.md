@@ -196,3 +196,37 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   and the overshoot rose to 165 mV with the larger gate.
 - Best: 147.2 mV at 100 pF, 119.1 mV at 500 pF (quick decks, ff, 1.62 V), within row 2's 150 mV but not
   the 120 mV aimed at for the drawn path; dr4_gate_pull stays listed.
+
+### The pass array was too heavy once drawn (row 2 at ff, 1.98 V and 1.62 V)
+- Seen: load_step at ff_hot, 100 pF, with the drawn 1.5 mm array: undershoot 156.0 mV, against 139.6 mV
+  in the same deck with the array's schematic. The extraction puts 235 fF of wiring on GATE (86 fF to VIN,
+  75 fF to VOUT, 74 fF to VSS); the top level had estimated 350 fF, which the extraction replaced.
+- Cause: every fast event (the boost's lift, the detector's pull) moves the gate's whole capacitance, and
+  the gate's 10 mA level moved 30 mV higher with the drawn 5 um fingers (narrow-width threshold).
+- Fix: 1.0 mm (20 units of 10 x 5 um): at ff, 1.62 V, 100 pF (quick deck with the drawn parasitics scaled)
+  the undershoot fell from 118 to 91 mV and the overshoot from 157 to 146 mV; 0.75 mm gave 77 and 142 mV
+  but a larger over-lift. The gate still sits 0.48 V below VIN at ss, -40 C, 1.62 V, 10 mA. The schematic
+  now repeats the drawn fingers one by one.
+
+### A current-comparator output chain (CR1): fast, but its offset moved with BOOST_EN
+- Attempt: the starved inverters after Y replaced by a current comparator at Z1 (the replica of the load
+  against PB units through a mirror of 1 unit while calibrating and 8 in operation). Schematic with wire
+  loads: 3.4-3.8 ns at every corner and crossing, rest current 13.0 uA at tt.
+- Failure: trip over 20 mismatch samples at ff_hot: the untrimmed trip spread from 957 to 992 mV (the
+  starved first cut: 964 to 973 mV), seven searches ended at code 0 or 31, and in seven samples the
+  calibrated comparator never fired on the trip ramp (two of 20 at tt). The threshold is set by a ratio of
+  minimum-size units whose count changes between calibration and operation, so the code found while
+  calibrating does not hold when the boost is armed.
+- Drawn: a first drawing gave 14.1 / 16.1 / 12.8 ns extracted (tt / ss_cold / ff_hot); a compact redraw
+  (the fast path in one line, resistors over the pair, short risers) 7.2 / 7.9 / 7.1 ns, against 6 ns.
+- Decision: the starved first cut is kept, because its calibration holds (row 7 over 20 samples at ff_hot:
+  967.4-969.5 mV), and CR1 stays open. With 3-5 fF a node its delay is 6.6 / 8.9 / 7.7 ns and its release
+  11-14 ns (comp_delay, schematic); the compact script draws it too.
+
+### Over-lift with the slower comparator (CR4)
+- Seen: with the starved comparator's 11-14 ns release, the bucket-fed boost (20 pF, 80 um limiter)
+  lifted the gate so far that the output stood 62 mV high 1 us after the rising edge (ff, 500 pF).
+- Attempts (quick decks, ff, 1.62 V, 100 pF, the 1.0 mm array): a 12 pF bucket with the 60 um limiter,
+  undershoot 149.9 mV and over-lift 42 mV on the edge; 8 pF behind 3 kOhm, 153.9 mV and 17 mV; 20 pF with
+  60 um, 146.6 mV and 55 mV. Every step that cut the over-lift raised the undershoot towards row 2's
+  150 mV, so the larger boost stays and the over-lift is listed.
