@@ -130,16 +130,13 @@ foreach item $row_mos {
 }
 set row_mos $grouped
 
-# Order the core along the fast path so that G1, X1/X2, Y, D5, DN, Z1 and Z2 each span a few
-# neighbours; the logic stays at the left, the starvers at the right. Names that the schematic does not
-# hold are passed over, so the order serves the output chain with or without its mirror units.
+# Order the core along the fast path so that G1, X1/X2, Y, D5, Z1 and Z2 each span a few neighbours;
+# the logic stays at the left, the starvers at the right
 set core_order {
     xmt1 xmt2a xmsopn xmsopp xmdopn xmdopp xmscn xmscp xmdcn xmdcp
-    xdm0 xm1a xm2a xm1b xdm1 xm5 xm6 xm8 xmi1p xm7 xmi1ps xmi1n xmi1ns xmdn
-    xmm0 xmm1 xmm2 xmm3 xmm4 xmm5 xmm6 xmm7 xmi2ps xmi2sw xmca xmcb xmi2p
+    xdm0 xm1a xm2a xm1b xdm1 xm5 xm6 xm8 xmi1p xm7 xmi1ps xmi1n xmi1ns
     xmian xmiap xmkp xmkn xmicn xmicp xmibn xmibp xmnan xmnap xmnab xmnbp
-    xmra xmrb xmr0 xmr1 xmr2 xmr3 xmr4 xmr5 xmr6 xmr7
-    xmians xmianb xmiaps xmiapb xmkps xmkns xmicns xmicps
+    xmians xmiaps xmkps xmkns
 }
 set ordered {}
 foreach item $row_mos {
@@ -155,7 +152,7 @@ foreach name $core_order {
     lappend ordered [lindex $row_mos $i]
 }
 set row_mos $ordered
-if {[llength $skipped] > 0} { puts "layout: not in the schematic, passed over: $skipped" }
+if {[llength $skipped] > 0} { puts "Error: the placement names devices the schematic lacks: $skipped" }
 
 # Interleave the pair's resistors: loads ABBA, degeneration ABBA, each in two series halves
 proc res_halves {a b} {
@@ -226,30 +223,6 @@ foreach item $row_mos top $tops {
 }
 set bottom_right $x
 
-# Join the mirror units' gates to the diode's on metal1 above the row: one riser for DN, not nine
-set strap {}
-set kept {}
-foreach {pins nets_of} $pins_all {
-    if {[dict get $nets_of G] eq "DN"} {
-        lappend strap [dict get $pins G]
-        if {[dict get $nets_of D] ne "DN"} {
-            # Widen the gate's metal3 pad, which has no riser now, to the minimum area
-            lassign [dict get $pins G] xg yg
-            rect m3 [expr {$xg - 0.25}] [expr {$yg - 0.25}] [expr {$xg + 0.25}] [expr {$yg + 0.25}]
-            dict unset nets_of G
-        }
-    }
-    lappend kept $pins $nets_of
-}
-set pins_all $kept
-if {[llength $strap] > 1} {
-    set strap [lsort -real -index 0 $strap]
-    lassign [lindex $strap 0] xa ya
-    lassign [lindex $strap end] xb yb
-    if {abs($ya - $yb) > 0.001} { puts "Error: the DN gates are not in one line ($ya, $yb)" }
-    rect m1 [expr {$xa - 0.13}] [expr {$ya - 0.13}] [expr {$xb + 0.13}] [expr {$ya + 0.13}]
-    puts "layout: DN gates strapped from [format %.1f $xa] to [format %.1f $xb]"
-}
 set bottom_top 0
 foreach {pins nets_of} $pins_all {
     set bottom_top [expr {max($bottom_top, [lindex [dict get $pins box] 3])}]
@@ -354,7 +327,7 @@ proc pack {span_name base pitch} {
     # The fast nodes take the tracks nearest the devices, one row each; Z2 packs with the slow nets,
     # away from Z1, whose fall it would otherwise slow through their coupling
     set first {}
-    foreach net {Z1 DN Y X1 X2 D5 G8 G1 T2 MCA MCB RCA RCB I1P} {
+    foreach net {Z1 Y X1 X2 D5 G8 G1 T2 I1P} {
         set i [lsearch -index 0 $order $net]
         if {$i >= 0} {
             lappend first [lindex $order $i]
@@ -390,7 +363,7 @@ foreach net {VIN VSS NB PB} {
         dict set lower $net [list -1.0 [expr {max($b, $right)}]]
     }
 }
-foreach net {X1 X2 Y D5 G8 DN Z1 Z2 T2 COMP_N} {
+foreach net {X1 X2 Y D5 G8 Z1 Z2 T2 COMP_N} {
     foreach which {lower upper} {
         if {[dict exists [set $which] $net]} {
             lassign [dict get [set $which] $net] a b
