@@ -2,9 +2,9 @@
 source layout/common.tcl
 
 # Sizes from ip/boost.sp, one place each: MOS {W per finger, fingers, L}, resistors l, MIMs w = l
-set limiter {5 16 1}
+set limiter {5 20 1}
 set switch {5 4 0.5}
-set replica {5 12 1}
+set replica {5 15 1}
 set replica_switch {5 3 0.5}
 set mirror {5 2 0.5}
 set bucket_r_l 1
