@@ -4,12 +4,14 @@ kalm-rail is a capacitor-less 1.0 V, 10 mA low-dropout regulator in SKY130 for t
 of a sensor-interface chip: 1.62-1.98 V in, -40 to 105 C, 100-500 pF of core decoupling and no external
 capacitor. The pass device is a native NMOS follower (nfet_03v3_nvt, common drain), so the error amplifier
 runs straight from the input with no charge pump. A continuous-time undershoot comparator fires a boost
-that charges the pass gate on a load step, a current-mode detector pulls the gate down on overshoot, and
-the comparator's offset is trimmed at start-up by a 5-bit successive-approximation search.
+that charges the pass gate on a load step, a current-mode detector pulls the gate down on overshoot, an
+output sink takes the output back down when it stays high, and the comparator's offset is trimmed at
+start-up by a 5-bit successive-approximation search.
 
-This is the first cut: the whole circuit as hand-written transistor-level SPICE (schematic, with junction
-areas and estimated wire loads), the trim logic in SystemVerilog, and a bench for every row of the
-specification. Nothing is drawn yet.
+The whole circuit is hand-written transistor-level SPICE with its trim logic in SystemVerilog. The
+undershoot path (comparator, trim DAC, boost and pass array) is drawn by a Magic script, checked by DRC
+and LVS, extracted, and simulated extracted in every bench of the whole regulator; the other blocks are
+schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -17,9 +19,10 @@ specification. Nothing is drawn yet.
  VIN ──┬──────────────┬────────────────┬─────────────────────┬──────────┐
    ┌───┴────┐     ┌───┴─────┐     ┌────┴──────┐         ┌────┴─────┐ D  │
 VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ──┤pass_array│    │
- ┌───┤+ (5T)  │ Rz│ │PMOS CS  │  │  │ onto GATE,│        G│ 30 x nvt │    │
- │   └────────┘  CCN│Cc, hold │  │  │ sink CCN  │         └────┬─────┘    │
- │               │ └─────────┘  │  └────▲──────┘              │ S        │
+ ┌───┤+ (5T)  │ Rz│ │PMOS CS  │  │  │ bucket-fed│        G│ 20 x nvt │    │
+ │   │   OVH ─┼──┐CCN│Cc, hold │  │  │ sink CCN  │         └────┬─────┘    │
+ │   └────────┘  │ │ OVH sink├──┼──┼── VOUT     │              │ S        │
+ │               │ └─────────┘  │  └────▲──────┘              │          │
  │               ├── os_detector┘       │ COMP_N (fire AND BOOST_EN)     │
  │               │   (C2 from VSNS; sinks GATE, sources CCN)   │         │
  │   ref_divider: VREF → TAP = 0.97·VREF                       │         │
@@ -30,67 +33,107 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
  └──────────── VSNS (sense line, tied to VOUT at the load) ── VOUT ──┴── C_L 100-500 pF, I_load 0-10 mA
 ```
 
-Files: `ip/` one block a file (`ip/kalm_rail.sp` wires them); `rtl/` the trim logic and its d_cosim
-wrapper; `benches/` plain ngspice decks (detector.sp, the overshoot detector's pull-down against overshoot, feeds no
-row and is run by `signoff sim ... detector`; the start-up bench also runs the design review's cases: VREF
-late, CLK stopped, a load step during calibration); `tools/` the gm/ID table generator and the pass-array generator;
-`tests/` pytest; `signoff/` the sign-off configuration, its locked limits and the pending list; `doc/` the
-review table, design notes and design-review cases.
+## Files
+
+| folder | contents |
+|---|---|
+| `ip/` | one block a file; `ip/kalm_rail.sp` wires them; `ip/pass_array.sp` is written by `tools/gen_pass_array.py` |
+| `rtl/` | the trim logic and its d_cosim wrapper |
+| `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each |
+| `layout/` | the Magic script of the undershoot path, one file a cell (`layout/common.tcl` has the shared procedures) |
+| `tools/` | gm/ID tables, the pass-array generator, the sweep report writer |
+| `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout fault |
+| `signoff/` | the two sign-off configurations, their locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
+| `doc/` | design review table, design notes, mismatch and crossing records, layout pictures |
 
 ## Results
 
-Figures from the schematic (SPICE netlists with estimated wire loads; no layout is extracted), from one
-`.ci/run` (`make test`, `signoff run signoff/kalm_rail.toml`) on a clean clone of commit 129197b,
-2026-12-25, which ended SIGNOFF OPEN. "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over the three
-locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast, 1.98 V, 105 C), the loads and capacitances
-each row sets, and its mismatch samples. Per-corner figures are read from that run's logs.
+Figures from one clean-clone run of `.ci/run` on commit deba543 (2026-12-25), in which `signoff run
+signoff/kalm_rail.toml` ended SIGNOFF FAIL only on the rows since listed in signoff/pending
+(r2_overshoot and dr2_small_step_release, newly missed, and two rows met again); no circuit changed after
+it. Every bench of that run simulated pass_array, trim_dac, boost and comparator as extracted by Magic
+from their layouts (the run folders' cells.spice) and the other five blocks as schematics with estimated
+wire loads, although signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C;
+"worst" is the worst over the three locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast,
+1.98 V, 105 C), the locked crossings, the loads and capacitances each row sets, and its mismatch samples.
 
-| Row | Limit | Typical (schematic) | Worst (schematic) | Status |
+| Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.61-999.64 mV | 999.56 mV, ss_cold | met |
-| 1: output 0-10 mA, 20 mismatch samples | 990-1010 mV | 993.54-1004.21 mV | 993.15 / 1004.41 mV, ss_cold | met |
-| 1: boost current at rest, 20 samples | at most 1 uA | 3.7e-10 uA | 2.0e-7 uA, ff_hot | met |
-| Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 619.0 mV | 501.6 mV, ss_cold | met |
-| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 101.1 mV (100 pF) | 137.7 mV, ff_hot 100 pF | met |
-| 2: overshoot, 10 -> 0 mA in 100 ns | at most 150 mV | 111.5 mV (100 pF) | 144.9 mV, ff_hot 500 pF | met |
-| 2: boost conduction after the output recovers to 1% | 0 ns | 0 ns | 30.4 ns, ff_hot 500 pF | missed at the corners, listed |
-| 2 (stretch): undershoot | at most 100 mV | 101.1 mV | 137.7 mV, ff_hot 100 pF | stretch, missed |
-| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 63.0 deg | 47.4 deg, ss_cold 100 pF 100 uA | met |
-| 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.48 dB | 46.30 dB, ff_hot | met |
-| 4 (stretch): PSR at 1 MHz, 10 mA | at least 20 dB | 8.28 dB | 7.70 dB, ff_hot 500 pF | stretch, missed |
-| 5: quiescent current, no load (comparator 12.73 uA of it) | at most 60 uA | 49.58 uA | binds at typical | met |
-| 6: start-up settling to 1% | at most 100 us | 12.38 us | 12.38 us, tt | met |
+| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.63-999.64 mV | 999.60 mV, ss_cold | met |
+| 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 996.52 / 1001.84 mV | met |
+| 1: boost current at rest, 20 samples | at most 1 uA | 4.4e-6 uA | 8.2e-6 uA, ff_hot | met |
+| Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 573.2 mV | 475.9 mV, ss_cold | met |
+| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 69.3 (500 pF), 125.6 mV (100 pF) | 151.3 mV, ff_hot 100 pF; 153.3 mV at 1.62 V | missed, listed |
+| 2: overshoot (either edge) | at most 150 mV | 130.9 (100 pF), 136.5 mV (500 pF) | 156.7 mV, ff_hot 500 pF, on the rising edge | missed, listed |
+| 2: overshoot at ff_hot, 1.62 V | at most 150 mV | | 146.7 mV, 100 pF | met |
+| 2: boost conduction after the output recovers to 1 % | 0 ns | 0 ns | 15.2 ns, ss_cold 500 pF (0 ns at ff_hot, 1.62 V) | missed, listed |
+| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 61.1 deg | 49.8 deg, ff_hot 500 pF no load; 54.8 deg at ss_cold 1.98 V | met |
+| 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot 500 pF | met |
+| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.25 dB | 9.33 dB | stretch, missed |
+| 5: quiescent current, no load | at most 60 uA | 50.79 uA | binds at typical | met |
+| 6: start-up settling to 1 % | at most 100 us | 14.03-14.13 us | 15.39 us, ss_cold 10 mA | met |
 | 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
-| 7: comparator trip after calibration, 20 samples | 962-978 mV | 968.19-969.53 mV | 967.98 mV, ss_cold | met |
-| 7: trip with the code found at the other end of -40 to 105 C | 962-978 mV | 965.14-968.87 mV | 965.14 mV | met (tt process) |
-| Comparator delay, threshold to COMP_N, 4 and 8 mV/ns | at most 6 ns | 3.70 ns | 4.64 ns, ss_cold | met |
-| Start-up peak, 0 / 10 mA, 100 / 500 pF; VREF late | at most 1050 mV | 1034.7 mV; 1014.4 mV | 1046.0 mV, ff_hot 500 pF 10 mA | met |
-| Peak after CAL_DONE, 6 samples | at most 1010 mV | 1003.4 mV | 1003.4 mV, tt | met |
-| Boost firings, 0 -> 10 mA edge | at most 1 | 3 (100 pF), 2 (500 pF) | 5, ss_cold 100 pF | missed, listed |
-| Gate pulled down within the 10 -> 0 mA edge (105 C) | at least 200 mV | (binds at ff_hot) | 55.0 mV, ff_hot 500 pF | missed, listed |
-| First unity-gain crossing, every load and capacitance of row 3 | at least 150 kHz | 138.0-151.4 kHz | 128.2 kHz, ff_hot 500 pF no load | missed, listed |
-| Output with CLK stopped, 0 and 10 mA | 990-1010 mV | 999.61-999.64 mV | 999.56 mV, ss_cold | met |
-| 0 -> 10 mA during calibration, boost off | at most 150 mV | 229.2 mV | 306.1 mV, ff_hot | missed, listed (power-good is CAL_DONE) |
+| 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.04-969.70 mV | 967.66 mV, ss_cold | met |
+| 7: trip before calibration (reported) | | 960.1-974.4 mV | 959.2-975.8 mV | reported |
+| 7: trip with the code found at the other end of -40 to 105 C, 5 samples | 962-978 mV | 962.43-970.15 mV | 962.43 mV | met |
+| Comparator threshold to COMP_N (drawn, with the boost's switch as load) | at most 6 ns | 8.70 ns | 9.87 ns, ff_hot | missed, listed |
+| Comparator release | at most 4 ns | 12.26 ns | 12.33 ns | missed, listed |
+| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1017.7-1031.9 mV | 1033.0 mV, ff_hot | met |
+| Start-up peak with VREF 20 us late | at most 1050 mV | 1041.4 mV | 1052.1 mV, ff_hot | missed, listed |
+| Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.5-1002.0 mV | 1002.0 mV | met |
+| Boost firings on the 0 -> 10 mA edge | at most 1 | 2-4 | 4 | missed, listed |
+| Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 74.6 mV, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing | at least 150 kHz | 118.5-124.9 kHz | 112.2 kHz, ff_hot 500 pF | missed, listed |
+| Output with CLK stopped | 990-1010 mV | 999.63-999.64 mV | 999.60 mV | met |
+| 0 -> 10 mA during calibration, boost off | at most 150 mV | 226.1 mV | 296.9 mV, ff_hot | missed, listed (CAL_DONE is power-good) |
 
-The review table of the design review's findings DR1-DR10, with every figure at typical, is in
-doc/review.md; every row not met, and every part not built yet (the Verilog-A model, the logic's bench
-and flow, the layout, the planted faults), is on signoff/pending.
+The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md; the design review's
+findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
+is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the trim logic's
+self-checking bench and OpenROAD flow, three of the four planted faults, and the datasheet.
+## Layout
+
+The undershoot path is drawn by `layout/*.tcl` (Magic with the kit's device generators; `make gds` writes
+build/gds, which is never committed) and checked by `signoff run signoff/undershoot.toml`: DRC in the
+kit's KLayout deck and Magic's full rules, LVS with netgen, and Magic's extraction, whose netlists every
+bench of the whole regulator simulates in place of the schematics.
+
+| cell | what is drawn | area (um2) |
+|---|---|---|
+| pass_array | 20 native units of 10 x 5 um, each in its own guard ring and native marker, metal3 straps for 10 mA | 2716.8 |
+| trim_dac | 85 W=2 L=4 sink units in a one-dimensional common centroid with end dummies, steering switches and input buffers | 8435.4 |
+| boost | limiter and replica side by side, the 20 pF and 15 pF buckets and the PB capacitor beside the row | 23898 |
+| comparator | input pair ABBA with end dummies, load and degeneration resistors interleaved, the fast path in one line | 113020 |
+
+![pass array](doc/layout_pass_array.png) ![trim DAC](doc/layout_trim_dac.png)
+![boost](doc/layout_boost.png) ![comparator](doc/layout_comparator.png)
+
+The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
 
 ## Commands
 
-    make          # builds the trim logic for d_cosim, runs the whole circuit at typical (start-up with
-                  # calibration, then the load steps) and prints its figures
-    make test     # CI: builds the logic, runs pytest, signoff run on every configuration in signoff/,
-                  # then prints signoff/pending
-    make gmid     # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
+    make              # builds the trim logic for d_cosim, runs the whole circuit at typical (start-up with
+                      # calibration, then the load steps) and prints its figures
+    make test         # CI: builds the logic and the layouts, runs pytest, signoff run on every configuration
+                      # in signoff/, then prints signoff/pending
+    make gds          # the undershoot path's layouts (build/gds)
+    make layout-png   # the layout pictures in doc/
+    make mc           # 200 fixed-seed mismatch samples of dc_load and trip at tt, ss_cold, ff_hot (doc/mismatch.md)
+    make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
 
 `.ci/run` installs pytest and calls `make test`. It needs ngspice 45 with Verilator (for `ngspice vlnggen`),
-the SKY130 kit under $PDK_ROOT, and `signoff`.
+Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`. `make mc` and `make crossings`
+take about an hour each on 2 cores and are not part of CI.
 
 ## Sign-off
 
 The project needs the sign-off tool `signoff` (`signoff help`): it runs the benches at the locked corners
-and mismatch samples and holds each figure to the specification's rows. Only its last line, SIGNOFF PASS,
-is signed off; SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which CI prints.
-The whole `signoff run signoff/kalm_rail.toml` (9 benches, 3 corners, mismatch samples; 8 cores, one
-thread a ngspice run) took 481 s of wall time in the CI run above.
+and mismatch samples, checks the drawn blocks, and holds each figure to the specification's rows. Only
+its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
+`signoff/pending`, which CI prints.
+
+| configuration | what it signs off | wall time in the CI run above |
+|---|---|---|
+| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 1106 s for the spec check, 19 min for the whole .ci/run on 8 cores (two mismatch sweeps shared the cores) |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | not reached in that run, which stopped at the first configuration; a separate `signoff run` of it in this session ended SIGNOFF OPEN (DRC, LVS, extraction and the fault passed; comp_trigger_delay listed), its spec check 71 s |
