@@ -27,120 +27,122 @@ listed in signoff/pending.
      - high
      - The boost sinks CCN at 3/4 of its gate feed and the detector sources CCN past a dead zone, so Cc's charge moves with the gate
      - load_step: dr1_boost_firings_up, dr1_boost_firings_dn, r2_boost_release
-     - @DR1@
+     - Firings up 2-4 a corner (listed); firings down 0 everywhere; boost conduction after recovery 0 ns at tt and ff_hot, 15.2 ns at ss_cold 500 pF (listed)
    * - DR2
      - Nothing bounds the boost's charge per firing: the gate over-lifts during the comparator's release
      - high
      - Limiter from a PB mirror; a 20 pF charge bucket behind about 2 kOhm in its feed bounds the charge of one firing
      - load_step: boost_q_per_firing_pc, overshoot_up_mv; dr2_small_step_release, dr2_small_step_overshoot
-     - @DR2@
+     - Charge per firing 1.1-2.6 pC; 0 -> 1 mA into 500 pF: overshoot 135.6-149.6 mV (met), release 16.1 ns at ss_cold (listed)
    * - DR3
      - The follower droops n U_T ln(I/I_bleed) before a slow comparator acts
      - high
      - Threshold to COMP_N within 6 ns (capacitive speed-up in the first stage)
      - comp_delay, comp_trigger_delay (drawn); r2_undershoot
-     - @DR3@
+     - Drawn comparator 7.2-9.9 ns against 6 ns (listed); undershoot 61.9-151.3 mV, 151.3 mV at ff_hot 100 pF (listed)
    * - DR4
      - The detector cannot pull 0.2 V of gate within the edge and the stage fights it
      - high
      - Current-mode detector, x6 onto GATE, dead-zone copy into CCN; overshoot sink on VOUT from the error amplifier's OVH flag
      - load_step: dr4_gate_pull, r2_overshoot (and its low-supply row)
-     - @DR4@
+     - Gate pulled 74.6-84.9 mV within the edge at ff_hot (listed); overshoot 146.7 mV worst at ff_hot 1.62 V (met)
    * - DR5
      - PSR at 1 kHz pinned to the bandwidth ceiling
      - medium
      - A floor of 150 kHz on the loop's crossing, phase paid by Rz
      - loop_ac: dr5_ugf_floor, r3; psr: r4_psr_1k
-     - @DR5@
+     - First crossing 112-133 kHz (listed); PSR at 1 kHz 46.32 dB worst (met); phase margin 49.8 deg worst (met)
    * - DR6
      - Iq read with the comparator parked at its trip point draws crowbar current
      - medium
      - Iq in the operating state; the output chain starved while calibrating
      - iq: r5_iq; comp_delay: comp_iq
-     - @DR6@
+     - Iq 50.79 uA at tt, comparator 12.73 uA (met)
    * - DR7
      - The output overshoots at every power-up as GATE rides up with VIN
      - high
      - Start-up hold in ea_cs (GATE low, OUT1 high) until BIAS_OK
      - startup: dr7_startup_peak, dr7_vref_late_peak
-     - @DR7@
+     - Start-up peak 1033.0 mV worst (met); with VREF 20 us late 1052.1 mV at ff_hot 500 pF (listed)
    * - DR8
      - Leaving calibration fires the boost
      - high
      - BOOST_EN two clocks after CAL_EN falls; break-before-make input switches with dummies
      - startup: dr8_peak_after_cal over 6 samples
-     - @DR8@
+     - Peak after CAL_DONE 998.5-1002.0 mV over 6 samples (met)
    * - DR9
      - No undershoot protection while calibrating or with CLK stopped
      - medium
      - None in the circuit: CAL_DONE is the power-good output and the core waits for it; with no clock the loop regulates statically
      - startup: dr9_noclk_vout, dr9_cal_step_undershoot (reported, listed)
-     - @DR9@
+     - CLK stopped: 999.60-999.74 mV (met); step during calibration 164-297 mV (listed, as the review asks)
    * - DR10
      - The search read a forced constant
      - high
      - COMP from the second stage through its own inverter, never forced
      - trip: dr10_search_ok over 20 samples a corner
-     - @DR10@
+     - search_ok 1 in all 60 samples (met)
    * - S1
      - boost_late_ns counted from the last entry into the band reads 0 for a chattering boost
      - low
      - Counted from the first entry after the edge, all conduction to the next edge
      - load_step: r2_boost_release
-     - @S1@
+     - Release rows as under DR1
    * - S2
      - Rz between Cc and the hand-over node blocks the hand-over charge
      - medium
      - Rz on the OUT1 side; CCN brought out as a port
      - load_step: r2 rows
-     - @S2@
+     - Undershoot and overshoot rows as under DR3 and DR4
    * - S3
      - Breaking the loop at the OTA's input alone leaves the detector's loop closed
      - medium
      - One sense line VSNS; loop_ac breaks it and takes the smallest margin over every crossing
      - loop_ac: r3_phase_margin, r3_phase_margin_high_supply
-     - @S3@
+     - Smallest margin 49.8 deg over every crossing (met)
    * - S4
      - A current trim against a weak-inversion gm is wrong at the other temperature
      - medium
      - Voltage trim through source degeneration
      - trip_reuse: trip_reuse_cold_code_hot, trip_reuse_hot_code_cold
-     - @S4@
+     - 962.43-970.15 mV over 5 samples (met, 0.4 mV to the limit)
    * - CR1
      - 3-5 fF of wiring on the comparator's nodes takes its delay from 4.35 to 6.52 ns
      - high
      - Output chain rebuilt as a current comparator with an 8-unit mirror switched in by BOOST_EN, 10 uA or more on every edge; wire loads in every schematic block
      - comp_delay (schematic), comp_trigger_delay (drawn)
-     - @CR1@
+     - Schematic 2.6-4.4 ns; drawn 7.2-9.9 ns, release 11.1-12.3 ns (listed)
    * - CR2
      - Row 2's worst crossing (ff, 1.62 V, 105 C) was no CI corner; the detector pulls 60 mV
      - high
      - Low-supply rows locked; pass array 1.0 mm (gate 235 fF lighter), overshoot sink
      - load_step: r2_*_low_supply, dr4_gate_pull
-     - @CR2@
+     - Undershoot at ff_hot 1.62 V 153.3 mV (listed); overshoot there 146.7 mV (met)
    * - CR3
      - After the falling edge the loop winds the gate below its no-load level and the output rings through 970 mV
      - high
      - NMOS sink on VOUT while the output is 15 mV or more above VREF (OVH from ea_ota)
      - load_step: gate_windup_dn_mv, entry_dn_ns, r2_boost_release, dr1_boost_firings_dn
-     - @CR3@
+     - Gate 3.8-24.7 mV below its no-load level after the falling edge (185 mV before); boost firings on the falling edge 0 everywhere
    * - CR4
      - The boost over-lifts: 1.08 V after the rising edge, 20-25 mV high for 2 us
      - medium
      - Faster comparator release (CR1) and the charge bucket in the boost's feed
      - load_step: overshoot_up_mv, vout_1us_up_mv, boost_q_per_firing_pc
-     - @CR4@
+     - Output 27-98 mV high 1 us after the rising edge, rising-edge peak up to 156.7 mV at ff_hot 500 pF (r2_overshoot, listed)
    * - CR5
      - Row 1 has 3 sigma to its window: the OTA's lvt mirror carries 84 % of the offset variance
      - medium
      - Mirror W = L = 8, stage at W = 40, L = 8
      - dc_load: r1 rows (20 samples); make mc (200 samples, doc/mismatch.md)
-     - @CR5@
+     - Row 1 over 20 samples a corner: 996.52-1001.84 mV (met); 200 samples in doc/mismatch.md, sigma 1.9-2.1 mV
    * - CR6
      - Row 3 has 0.2 deg to spare at ss, -40 C, 1.98 V
      - high
      - Rz 31 kOhm and 5 pF from OUT1 to VIN; the high-supply row locked
      - loop_ac: r3_phase_margin_high_supply, r3_phase_margin
-     - @CR6@
+     - 54.8 deg at ss_cold 1.98 V, 100 uA, 100 pF (met)
 
-@FOOT@
+Figures from the clean-clone `.ci/run` on commit deba543 (2026-12-25): `signoff run signoff/kalm_rail.toml`,
+its spec check in 1106 s; the undershoot path's own rows from `signoff run signoff/undershoot.toml` on the
+same commit. The 200-sample mismatch figures are from `make mc` (doc/mismatch.md names its runs).
