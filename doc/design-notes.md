@@ -230,3 +230,15 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   undershoot 149.9 mV and over-lift 42 mV on the edge; 8 pF behind 3 kOhm, 153.9 mV and 17 mV; 20 pF with
   60 um, 146.6 mV and 55 mV. Every step that cut the over-lift raised the undershoot towards row 2's
   150 mV, so the larger boost stays and the over-lift is listed.
+
+### The drawn starved comparator was too slow for row 2
+- Seen: the first clean-clone run with the starved comparator drawn: threshold to COMP_N 12.3-15.6 ns,
+  release 24.6-31.3 ns (comp_delay, extracted), and row 2's undershoot 200 mV at ff_hot, 100 pF.
+- Cause: the first inverter after Y switched 1.1 uA into a Z1 that the drawing loads with 18-37 fF, and the
+  second inverter's 0.42 um PB starver carried the release.
+- Fix: the first inverter at four NB units (4.4 uA) with its replica four times as wide, in calibration and
+  in operation alike so that the trimmed threshold holds (trip over 200 samples at tt: 967.8-969.7 mV); the
+  second gate's starvers bypassed in operation. Extracted: 7.2-9.9 ns, release 11.1-12.3 ns, undershoot
+  151.3 mV at ff_hot, 100 pF with a 100 um limiter (156.0 mV with 80 um). The stronger limiter raised the
+  rising edge's peak to 156.7 mV at ff_hot, 500 pF (r2_overshoot, listed). The parked comparator now draws
+  16.3-19.5 uA while calibrating (trip bench, 200 samples at tt), about 3 uA more than before.
