@@ -48,10 +48,9 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from one clean-clone run of `.ci/run` on commit deba543 (2026-12-25), in which `signoff run
-signoff/kalm_rail.toml` ended SIGNOFF FAIL only on the rows since listed in signoff/pending
-(r2_overshoot and dr2_small_step_release, newly missed, and two rows met again); no circuit changed after
-it. Every bench of that run simulated pass_array, trim_dac, boost and comparator as extracted by Magic
+Figures from a clean-clone run of `.ci/run` on commit deba543 (2026-12-25); a second clean-clone run on
+0a628fb, which changed only signoff/pending and this file, ended SIGNOFF OPEN on both configurations
+(pytest 51 passed). Every bench of that run simulated pass_array, trim_dac, boost and comparator as extracted by Magic
 from their layouts (the run folders' cells.spice) and the other five blocks as schematics with estimated
 wire loads, although signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C;
 "worst" is the worst over the three locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast,
@@ -133,7 +132,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time in the CI run above |
+| configuration | what it signs off | wall time, clean-clone run of 0a628fb on 8 cores |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 1106 s for the spec check, 19 min for the whole .ci/run on 8 cores (two mismatch sweeps shared the cores) |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | not reached in that run, which stopped at the first configuration; a separate `signoff run` of it in this session ended SIGNOFF OPEN (DRC, LVS, extraction and the fault passed; comp_trigger_delay listed), its spec check 71 s |
+| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 870 s |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 53 s |
