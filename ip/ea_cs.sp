@@ -1,9 +1,9 @@
 * ea_cs: gate driver with Miller compensation, start-up hold and overshoot sink
-.subckt ea_cs VIN VSS OUT1 GATE NB PB BIAS_OK CCN VOUT OVH
+.subckt ea_cs VIN VSS OUT1 GATE NB BIAS_OK CCN VOUT OVH
 
 * common-source stage, 5 uA set by the gate's sinks (xmsk here, the detector's mirror there)
 * lvt at the OTA mirror's current density (W/L 5 x 1 uA), so OUT1 idles where the mirror does;
-* gm 43 uS at tt (op run), gate pole gm / C_gate near 3 MHz
+* gm 43 uS at tt (op run)
 xm6 GATE OUT1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * standing sink, one NB unit
 xmsk GATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -13,7 +13,7 @@ xmsk GATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 * Cc 8 pF: gm_ota / (2 pi Cc) = 225 kHz at tt
 xcc CCN GATE sky130_fd_pr__cap_mim_m3_1 w=62.3 l=62.3
 * Rz about 31 kOhm: at 50 kOhm the zero held the loop gain above 1 into the MHz range, where the
-* detector's path crosses (43 deg at ss, -40 C, 1.98 V, 100 uA, 100 pF); 31 kOhm gives 53 deg there
+* detector's path crosses (43 deg at ss, -40 C, 1.98 V, 100 uA, 100 pF); 31 kOhm gives 54.8 deg there (CI run)
 xrz OUT1 CCN VSS sky130_fd_pr__res_high_po_0p35 l=30
 * 5 pF from OUT1 to VIN slows OUT1's pull by CCN when a fast event moves the gate, so the stage
 * does not undo the detector's pull or the boost's lift; it also holds the stage's Vsg against VIN ripple

@@ -5,7 +5,7 @@
 xbias VIN VSS IBIAS VOUT NB PB BIAS_OK bias
 xpass VIN GATE VOUT VSS pass_array
 xota VIN VSS VREF VSNS OUT1 NB OVH ea_ota
-xcs VIN VSS OUT1 GATE NB PB BIAS_OK CCN VOUT OVH ea_cs
+xcs VIN VSS OUT1 GATE NB BIAS_OK CCN VOUT OVH ea_cs
 xdet VIN VSS VSNS GATE CCN PB os_detector
 xbst VIN VSS GATE CCN COMP_N PB boost
 xdiv VREF VSS TAP ref_divider

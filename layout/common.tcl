@@ -193,28 +193,6 @@ proc mos {name gencell x y args} {
         box [list $bx0 $by0 $bx1 $by1]]
 }
 
-# Place a poly resistor with pins on metal3 stacks: P top end, N bottom end, B ring; returns like mos
-proc resistor {name gencell x y args} {
-    set def [magic::gencell_makecell sky130::$gencell {*}$args viagb 100]
-    load $def
-    set top [paint_box metal1 -0.5 0.2 0.5 100]
-    set bottom [paint_box metal1 -0.5 -100 0.5 -0.2]
-    set ring [paint_box metal1 -0.5 -100 0.5 [expr {[lindex $bottom 1] - 0.01}]]
-    load $::top_cell
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-    lassign [device_box $name] bx0 by0 bx1 by1
-    set yp [expr {$y + ([lindex $top 1] + [lindex $top 3]) / 2.0}]
-    set yn [expr {$y + ([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
-    set yb [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
-    stack_at [expr {$x - 0.7}] $yp
-    stack_at [expr {$x + 0.7}] $yn
-    stack_at [expr {$bx0 + 0.35}] $yb
-    return [dict create P [list [expr {$x - 0.7}] $yp] N [list [expr {$x + 0.7}] $yn] \
-        B [list [expr {$bx0 + 0.35}] $yb] box [list $bx0 $by0 $bx1 $by1]]
-}
-
 # Paint a labelled port on metal of the top cell
 proc pin {name layer x0 y0 x1 y1 index} {
     rect $layer $x0 $y0 $x1 $y1
