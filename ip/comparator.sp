@@ -49,9 +49,10 @@ xr1 IA T VSS sky130_fd_pr__res_high_po_0p35 l=11.1
 xr2 IB T VSS sky130_fd_pr__res_high_po_0p35 l=11.1
 xrl1 VIN X1 VSS sky130_fd_pr__res_high_po_0p35 l=125
 xrl2 VIN X2 VSS sky130_fd_pr__res_high_po_0p35 l=125
-* speed-up: VOUT's edge into M2's source (1 pF), M1's source held (0.53 pF), TAP held against the kick
-* (0.82 pF, 50 ns on the divider's 61 kOhm, far below the search's 1 us a step)
-xcc VOUT IB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* speed-up: VOUT's edge into M2's source (0.6 pF; at 1 pF the output's fall from an overshoot read as a dip
+* and refired the boost after a slow, cold 500 pF edge), M1's source held (0.53 pF), TAP held against the
+* kick (0.82 pF, 50 ns on the divider's 61 kOhm, far below the search's 1 us a step)
+xcc VOUT IB sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 xcs1 IA VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xctap TAP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * stage 2: NMOS pair, lvt loads whose common mode is averaged onto G8, so the trip sits where stage 1
@@ -65,21 +66,25 @@ xmt2e T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xmt2f T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 D5 X2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 Y X1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 D5 G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 Y G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loads at L = 0.35, the first inverter's length, so that inverter stays their replica at a quarter of
+* the gate area that L = 1 put on Y
+xm7 D5 G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm8 Y G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xra D5 G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 xrb Y G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
-* first inverter on Y: a lvt replica of xm8 near its current density, so its threshold is Y's balanced
-* level; the NB-unit starver bounds the crowbar current while calibration parks Y on the threshold
+* first inverter on Y: lvt replicas of xm8 near its current density against 16 NB units (17.6 uA), so its
+* threshold is Y's balanced level and each edge carries 17.6 uA. One circuit in calibration and in
+* operation: a quarter switched in by BOOST_EN spread the trimmed trip at ff_hot to 967.8-975.3 mV over 20
+* samples (its pair of short PMOS mismatched); calibration's parked crowbar is 17.6 uA for about 40 us
 xmi1ps I1P PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=4.48 l=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=1.57 l=0.35 ad=0.4553 as=0.4553 pd=3.72 ps=3.72
+xmi1pb Z1 Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4.71 l=0.35 ad=1.366 as=1.366 pd=10 ps=10
 xmi1n Z1 Y I1N VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* four NB units, 4.4 uA: the same in calibration and operation, so the threshold does not move with
-* BOOST_EN; with 1.1 uA the wired Z1 took 6-9 ns to fall and the release 11-14 ns
-xmi1ns0 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1ns1 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1ns2 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi1ns3 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* starvers four NB units wide each, drawn as short fingers beside xmi1n so I1N stays small
+xmi1ns0 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmi1ns1 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmi1ns2 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmi1ns3 I1N NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Z1 -> Z2 (starved, with the keeper) -> COMP and Z3 (fire) -> NAND with BOOST_EN -> COMP_N
 * COMP has its own inverter and is never forced: the trim logic reads it
 xmiaps IAP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,7 +94,7 @@ xmians IAN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * starvers bypassed in operation: this gate sets no threshold, and the keeper holds Z1 while parked
 xmiab IAN BENP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmiapb IAP BENB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.15 uA against I1's 4.4 uA), so that Z1/Z2
+* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.15 uA against I1's 17.6 uA), so that Z1/Z2
 * latch to the rails instead of resting mid-way while the search parks Y on the threshold
 xmkps KP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkp Z1 Z2 KP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -134,7 +134,7 @@ set row_mos $grouped
 # the logic stays at the left, the starvers at the right
 set core_order {
     xmt1 xmt2a xmsopn xmsopp xmdopn xmdopp xmscn xmscp xmdcn xmdcp
-    xdm0 xm1a xm2a xm1b xdm1 xm5 xm6 xm8 xmi1p xm7 xmi1ps xmi1n xmi1ns0
+    xdm0 xm1a xm2a xm1b xdm1 xm7 xm5 xm6 xm8 xmi1ps xmi1pb xmi1p xmi1n xmi1ns0
     xmian xmiap xmiab xmiapb xmkp xmkn xmicn xmicp xmibn xmibp xmnan xmnap xmnab xmnbp
     xmians xmiaps xmkps xmkns
 }

@@ -242,3 +242,40 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   151.3 mV at ff_hot, 100 pF with a 100 um limiter (156.0 mV with 80 um). The stronger limiter raised the
   rising edge's peak to 156.7 mV at ff_hot, 500 pF (r2_overshoot, listed). The parked comparator now draws
   16.3-19.5 uA while calibrating (trip bench, 200 samples at tt), about 3 uA more than before.
+
+### The drawn comparator's first inverter: its gate area and its starved release (CR1)
+- Seen: extracted, threshold to COMP_N 7.2 / 8.7 / 9.9 ns (ss_cold / tt / ff_hot), release 11.1-12.3 ns
+  (comp_delay with the drawn comparator). Node by node at ss_cold: Y reached G8 3.2 ns after VOUT crossed
+  the trip point, Z1 took 3.5 ns more to rise and 5.4 ns to fall.
+- Cause: the inverter's lvt PMOS at W = 4.48, L = 1 put about 37 fF of gate on Y, which stage 2 slews at
+  6.7 uA; the release pulled Z1 (16 fF of wiring) down with the 4.4 uA starver alone.
+- Fix: the stage-2 loads and the inverter's PMOS at L = 0.35, still replicas of each other, and the
+  inverter at 6.28 um against 16 NB units, so that each edge carries 17.6 uA; the placement puts the
+  starvers, drawn as W = 8 fingers, beside xmi1n (I1N 28 -> 9 fF). The same inverter calibrates: its parked
+  crowbar is 17.6 uA for the 40 us of the search.
+- First try of that fix: a quarter of the inverter (1.57 um against 4 units) for calibration and three
+  quarters switched in by BOOST_EN. Its edges were the same, but the trimmed trip at ff_hot spread to
+  967.8-975.3 mV over 20 samples (trip): the two short PMOS mismatch, and stage 2's gain at L = 0.35 no
+  longer hides it. With one inverter: 971.3-973.8 mV at ff_hot, 968.1-970.5 mV at ss_cold and tt.
+- Tried and dropped: the inverter alone at L = 0.35 (its rest current at ff_hot rose to 20-27 uA through
+  DIBL at 1.9 V of drain); standard-threshold PMOS (L = 0.15 leaked 8 uA at ff_hot, L >= 0.35 never fired
+  at tt and ff_hot, where Y swings only 1.2-1.8 V); stage-2 pair at W = 0.6, L = 1 (slower, more rest
+  current); the PMOS 1.3 times wider (ff_hot 6.4 ns: its static trip moved up with it) and 0.85 and 0.7
+  times (6.3, 6.4 ns). Left: the comparator draws 22.8 uA at rest at ff_hot (13.4 uA at tt, row comp_iq),
+  because the short PMOS leaks with Y 0.12 V below VIN; cr1_comp_delay and cr1_comp_release (4 ns) stay
+  listed at 5.9 and 5.7 ns.
+
+### The boost still fires late at slow, cold, 500 pF (r2_boost_release): a limit cycle
+- Seen: load_step at ss_cold, 500 pF, with the faster comparator: four to six firings on the 0 -> 10 mA
+  edge; each lifts the gate about 300 mV, the output overshoots to 1.09 V, the overshoot detector pulls
+  the gate back 150-180 mV within 20 ns, and the output's fall trips the comparator again. The last firing
+  starts 30 ns after the edge with the output at 1.005 V: the 1 pF from VOUT into IB high-passes the
+  output, and its 90 mV fall from the overshoot reads as a dip of some 35 mV. boost_late_ns 5.9 ns.
+- Attempts (quick runs of the composed extracted decks, one device edited each; boost_late_ns at ss_cold,
+  500 pF, and the ff_hot trigger delay): VOUT-IB coupling 0.5 / 0.6 / 0.7 pF: 0 / 0 / 4.6 ns late, but
+  comp_trigger 6.15 / 6.03 ns at ff_hot against 6 ns (5.75 ns at 1 pF); 0.6 pF with the common-mode
+  resistors at 160 um: 4.7 ns late again; 0.6 pF with IA's hold capacitor at 1 and 1.9 pF: 7.2 and 8.2 ns;
+  the limiter at 80 and 60 um: 15.1 and 16.8 ns; a 12 pF bucket: 7.6 ns. The count and phase of the
+  firings change with every edit, so a nominal 0 ns would not hold over mismatch.
+- Decision: the coupling stays at 1 pF (comp_trigger_delay met at every corner) and r2_boost_release stays
+  listed at 5.9 ns; the fix belongs to the limit cycle itself (the detector's pull right after a firing).
