@@ -94,12 +94,13 @@ xmians IAN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * starvers bypassed in operation: this gate sets no threshold, and the keeper holds Z1 while parked
 xmiab IAN BENP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmiapb IAP BENB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.15 uA against I1's 17.6 uA), so that Z1/Z2
-* latch to the rails instead of resting mid-way while the search parks Y on the threshold
-xmkps KP PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.6 uA, 1/30 of I1's 17.6 uA as before the
+* inverter grew), so that Z1/Z2 latch to the rails instead of resting mid-way while the search parks Y on
+* the threshold (at 0.15 uA the trimmed trip at 105 C scattered to 960 mV, trip_reuse)
+xmkps KP PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmkp Z1 Z2 KP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn Z1 Z2 KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkns KN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkns KN NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmicn COMP Z2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmicp COMP Z2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmibn Z3 Z2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
