@@ -279,3 +279,12 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   firings change with every edit, so a nominal 0 ns would not hold over mismatch.
 - Decision: the coupling stays at 1 pF (comp_trigger_delay met at every corner) and r2_boost_release stays
   listed at 5.9 ns; the fix belongs to the limit cycle itself (the detector's pull right after a firing).
+
+### The keeper was too weak for the larger inverter (trip_reuse)
+- Seen: signoff run on 3e0e70d: trip_reuse_hot_code_cold 959.9 mV against 962 mV at tt, sample 3; that
+  sample's own trip after calibrating at 105 C was 960.1 mV (code 15), so the search itself had ended
+  wrong, not the code's drift.
+- Cause: the keeper that makes Z1 and Z2 latch while the search parks Y on the threshold was sized at
+  0.15 uA against the 4.4 uA inverter; against 17.6 uA it no longer latched.
+- Fix: keeper starvers at W = 1.68, L = 8 (about 0.6 uA, the old ratio). trip_reuse over its 5 samples:
+  964.0-970.9 mV (signoff sim, extracted comparator).
