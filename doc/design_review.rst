@@ -27,55 +27,55 @@ listed in signoff/pending.
      - high
      - The boost sinks CCN at 3/4 of its gate feed and the detector sources CCN past a dead zone, so Cc's charge moves with the gate
      - load_step: dr1_boost_firings_up, dr1_boost_firings_dn, r2_boost_release
-     - Firings up 2-4 a corner (listed); firings down 0 everywhere; boost conduction after recovery 0 ns at tt and ff_hot, 15.2 ns at ss_cold 500 pF (listed)
+     - Firings up 2-6 a corner (listed); firings down 0 everywhere; boost conduction after recovery 0 ns at 100 pF and at ff_hot, 6.9 ns at tt 500 pF (listed; a limit cycle with the detector, design notes)
    * - DR2
      - Nothing bounds the boost's charge per firing: the gate over-lifts during the comparator's release
      - high
      - Limiter from a PB mirror; a 20 pF charge bucket behind about 2 kOhm in its feed bounds the charge of one firing
      - load_step: boost_q_per_firing_pc, overshoot_up_mv; dr2_small_step_release, dr2_small_step_overshoot
-     - Charge per firing 1.1-2.6 pC; 0 -> 1 mA into 500 pF: overshoot 135.6-149.6 mV (met), release 16.1 ns at ss_cold (listed)
+     - 0 -> 1 mA into 500 pF: overshoot 71.0-91.7 mV (met), boost conduction after recovery 6.5 ns at tt, 10.7 ns at ss_cold (listed)
    * - DR3
      - The follower droops n U_T ln(I/I_bleed) before a slow comparator acts
      - high
      - Threshold to COMP_N within 6 ns (capacitive speed-up in the first stage)
      - comp_delay, comp_trigger_delay (drawn); r2_undershoot
-     - Drawn comparator 7.2-9.9 ns against 6 ns (listed); undershoot 61.9-151.3 mV, 151.3 mV at ff_hot 100 pF (listed)
+     - Drawn comparator alone 4.60-5.91 ns (comp_trigger_delay, met); in the regulator's bench 4.72-6.05 ns (comp_delay, listed); undershoot 48.5-105.2 mV, 111.8 mV at ff_hot 1.62 V (met)
    * - DR4
      - The detector cannot pull 0.2 V of gate within the edge and the stage fights it
      - high
      - Current-mode detector, x6 onto GATE, dead-zone copy into CCN; overshoot sink on VOUT from the error amplifier's OVH flag
      - load_step: dr4_gate_pull, r2_overshoot (and its low-supply row)
-     - Gate pulled 74.6-84.9 mV within the edge at ff_hot (listed); overshoot 146.7 mV worst at ff_hot 1.62 V (met)
+     - Gate pulled 74.4-84.7 mV within the edge at ff_hot (listed); overshoot 139.1 mV at the corners, 147.4 mV at ff_hot 1.62 V (met)
    * - DR5
      - PSR at 1 kHz pinned to the bandwidth ceiling
      - medium
      - A floor of 150 kHz on the loop's crossing, phase paid by Rz
      - loop_ac: dr5_ugf_floor, r3; psr: r4_psr_1k
-     - First crossing 112-133 kHz (listed); PSR at 1 kHz 46.32 dB worst (met); phase margin 49.8 deg worst (met)
+     - First crossing 115.7-132.9 kHz (listed); PSR at 1 kHz 46.32 dB worst (met); phase margin 46.7 deg worst (met)
    * - DR6
      - Iq read with the comparator parked at its trip point draws crowbar current
      - medium
      - Iq in the operating state; the output chain starved while calibrating
      - iq: r5_iq; comp_delay: comp_iq
-     - Iq 50.79 uA at tt, comparator 12.73 uA (met)
+     - Iq 51.31 uA at tt, comparator 13.35 uA (met); the parked comparator's inverter draws 17.6 uA while calibrating (about 40 us)
    * - DR7
      - The output overshoots at every power-up as GATE rides up with VIN
      - high
      - Start-up hold in ea_cs (GATE low, OUT1 high) until BIAS_OK
      - startup: dr7_startup_peak, dr7_vref_late_peak
-     - Start-up peak 1033.0 mV worst (met); with VREF 20 us late 1052.1 mV at ff_hot 500 pF (listed)
+     - Start-up peak 1031.2 mV worst (met); with VREF 20 us late 1052.5 mV at ff_hot 500 pF (listed)
    * - DR8
      - Leaving calibration fires the boost
      - high
      - BOOST_EN two clocks after CAL_EN falls; break-before-make input switches with dummies
      - startup: dr8_peak_after_cal over 6 samples
-     - Peak after CAL_DONE 998.5-1002.0 mV over 6 samples (met)
+     - Peak after CAL_DONE 998.6-1002.0 mV over 6 samples (met)
    * - DR9
      - No undershoot protection while calibrating or with CLK stopped
      - medium
      - None in the circuit: CAL_DONE is the power-good output and the core waits for it; with no clock the loop regulates statically
      - startup: dr9_noclk_vout, dr9_cal_step_undershoot (reported, listed)
-     - CLK stopped: 999.60-999.74 mV (met); step during calibration 164-297 mV (listed, as the review asks)
+     - CLK stopped: 999.60-999.74 mV (met); step during calibration 164-296 mV (listed, as the review asks)
    * - DR10
      - The search read a forced constant
      - high
@@ -99,25 +99,25 @@ listed in signoff/pending.
      - medium
      - One sense line VSNS; loop_ac breaks it and takes the smallest margin over every crossing
      - loop_ac: r3_phase_margin, r3_phase_margin_high_supply
-     - Smallest margin 49.8 deg over every crossing (met)
+     - Smallest margin 46.7 deg over every crossing (met)
    * - S4
      - A current trim against a weak-inversion gm is wrong at the other temperature
      - medium
      - Voltage trim through source degeneration
      - trip_reuse: trip_reuse_cold_code_hot, trip_reuse_hot_code_cold
-     - 962.43-970.15 mV over 5 samples (met, 0.4 mV to the limit)
+     - 964.01-970.90 mV over 5 samples (met)
    * - CR1
      - 3-5 fF of wiring on the comparator's nodes takes its delay from 4.35 to 6.52 ns
      - high
-     - Output chain rebuilt as a current comparator with an 8-unit mirror switched in by BOOST_EN, 10 uA or more on every edge; wire loads in every schematic block
+     - Wire loads in every schematic block; once drawn, the first inverter rebuilt at L = 0.35 with its stage-2 replicas, 17.6 uA on each edge in both modes, its starvers beside it (design notes)
      - comp_delay (schematic), comp_trigger_delay (drawn)
-     - Schematic 2.6-4.4 ns; drawn 7.2-9.9 ns, release 11.1-12.3 ns (listed)
+     - Drawn: 4.72-6.05 ns, release 4.63-5.64 ns (listed against 4 ns; 7.2-9.9 and 11.1-12.3 ns before)
    * - CR2
      - Row 2's worst crossing (ff, 1.62 V, 105 C) was no CI corner; the detector pulls 60 mV
      - high
      - Low-supply rows locked; pass array 1.0 mm (gate 235 fF lighter), overshoot sink
      - load_step: r2_*_low_supply, dr4_gate_pull
-     - Undershoot at ff_hot 1.62 V 153.3 mV (listed); overshoot there 146.7 mV (met)
+     - Undershoot at ff_hot 1.62 V 111.8 mV, overshoot there 147.4 mV (met)
    * - CR3
      - After the falling edge the loop winds the gate below its no-load level and the output rings through 970 mV
      - high
@@ -129,7 +129,7 @@ listed in signoff/pending.
      - medium
      - Faster comparator release (CR1) and the charge bucket in the boost's feed
      - load_step: overshoot_up_mv, vout_1us_up_mv, boost_q_per_firing_pc
-     - Output 27-98 mV high 1 us after the rising edge, rising-edge peak up to 156.7 mV at ff_hot 500 pF (r2_overshoot, listed)
+     - Overshoot 139.1 mV worst at the corners (r2_overshoot, met); the firings still over-lift the gate on slow edges, see DR1
    * - CR5
      - Row 1 has 3 sigma to its window: the OTA's lvt mirror carries 84 % of the offset variance
      - medium
@@ -143,6 +143,7 @@ listed in signoff/pending.
      - loop_ac: r3_phase_margin_high_supply, r3_phase_margin
      - 54.8 deg at ss_cold 1.98 V, 100 uA, 100 pF (met)
 
-Figures from the clean-clone `.ci/run` on commit deba543 (2026-12-25): `signoff run signoff/kalm_rail.toml`,
-its spec check in 1106 s; the undershoot path's own rows from `signoff run signoff/undershoot.toml` on the
-same commit. The 200-sample mismatch figures are from `make mc` (doc/mismatch.md names its runs).
+Figures from the clean-clone `.ci/run` on commit f46e88b (2026-12-25): `signoff run signoff/kalm_rail.toml`,
+its spec check in 1567 s; the undershoot path's own rows (comp_trigger_delay among them) from
+`signoff run signoff/undershoot.toml` on 1b2761a, the same circuit. The 200-sample mismatch figures are
+from `make mc` (doc/mismatch.md names its runs).

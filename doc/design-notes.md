@@ -288,3 +288,7 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   0.15 uA against the 4.4 uA inverter; against 17.6 uA it no longer latched.
 - Fix: keeper starvers at W = 1.68, L = 8 (about 0.6 uA, the old ratio). trip_reuse over its 5 samples:
   964.0-970.9 mV (signoff sim, extracted comparator).
+- Left open: while calibrating, the parked comparator draws 29.9 uA at ss_cold, 36.2 uA at tt and 38-183 uA
+  at ff_hot (icomp_cal_ua, make mc, 200 samples each): the 17.6 uA inverter and the second gate, whose
+  starvers are bypassed only in operation, both sit near their thresholds. No row binds it; the datasheet
+  is to state it.
