@@ -139,5 +139,5 @@ its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is 
 
 | configuration | what it signs off | wall time, clean-clone run of 1b2761a on 8 cores, verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 870 s |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 53 s |
+| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 1478 s (beside make mc), SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 57 s, SIGNOFF PASS |
