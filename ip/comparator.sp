@@ -66,16 +66,15 @@ xmt2e T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xmt2f T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 D5 X2 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 Y X1 T2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads at L = 0.35, the first inverter's length, so that inverter stays their replica at a quarter of
-* the gate area that L = 1 put on Y
+* loads at L = 0.35, the first inverter's length, so that inverter stays their replica with half the
+* gate area on Y that L = 1 needed
 xm7 D5 G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xm8 Y G8 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xra D5 G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
 xrb Y G8 VSS sky130_fd_pr__res_high_po_0p35 l=200
-* first inverter on Y: lvt replicas of xm8 near its current density against 16 NB units (17.6 uA), so its
-* threshold is Y's balanced level and each edge carries 17.6 uA. One circuit in calibration and in
-* operation: a quarter switched in by BOOST_EN spread the trimmed trip at ff_hot to 967.8-975.3 mV over 20
-* samples (its pair of short PMOS mismatched); calibration's parked crowbar is 17.6 uA for about 40 us
+* first inverter on Y: lvt replicas of xm8 (6.28 um in all, near its current density) against 16 NB units
+* (17.6 uA), so its threshold is Y's balanced level and each edge carries 17.6 uA; the same circuit
+* calibrates, so the trim holds in operation (parked crowbar 17.6 uA for about 40 us)
 xmi1ps I1P PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmi1p Z1 Y I1P VIN sky130_fd_pr__pfet_01v8_lvt w=1.57 l=0.35 ad=0.4553 as=0.4553 pd=3.72 ps=3.72
 xmi1pb Z1 Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4.71 l=0.35 ad=1.366 as=1.366 pd=10 ps=10
@@ -94,9 +93,8 @@ xmians IAN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * starvers bypassed in operation: this gate sets no threshold, and the keeper holds Z1 while parked
 xmiab IAN BENP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmiapb IAP BENB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.6 uA, 1/30 of I1's 17.6 uA as before the
-* inverter grew), so that Z1/Z2 latch to the rails instead of resting mid-way while the search parks Y on
-* the threshold (at 0.15 uA the trimmed trip at 105 C scattered to 960 mV, trip_reuse)
+* keeper: a weak starved inverter from Z2 back onto Z1 (about 0.6 uA, 1/30 of I1's 17.6 uA), so that
+* Z1/Z2 latch to the rails instead of resting mid-way while the search parks Y on the threshold
 xmkps KP PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmkp Z1 Z2 KP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkn Z1 Z2 KN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
