@@ -2,16 +2,17 @@
 source layout/common.tcl
 
 # Sizes from ip/boost.sp, one place each: MOS {W per finger, fingers, L}, resistors l, MIMs w = l
-set limiter {5 20 1}
+set limiter {5 40 1}
 set switch {5 4 0.5}
-set replica {5 15 1}
+set replica {5 30 1}
 set replica_switch {5 3 0.5}
 set mirror {5 2 0.5}
-set bucket_r_l 1
-set replica_bucket_r_l 1.33
+set sink {6 2 0.5}
+set bucket_r_l 2
+set replica_bucket_r_l 2.67
 set sense_l 1
-set bucket_c 98.5
-set replica_bucket_c 85.3
+set bucket_c 85.3
+set replica_bucket_c 73.9
 set hold_c 22
 
 # Bottom plate beyond a MIM's w and l, from the generator
@@ -28,7 +29,7 @@ set row [list \
     xmsw mos sky130_fd_pr__pfet_01v8 $switch {S LS G COMP_N D SG B VIN} \
     xmswr mos sky130_fd_pr__pfet_01v8 $replica_switch {S LR G COMP_N D ND B VIN} \
     xmnd mos sky130_fd_pr__nfet_01v8 $mirror {S VSS G ND D ND B VSS} \
-    xmnc mos sky130_fd_pr__nfet_01v8 $mirror {S VSS G ND D CCN B VSS}]
+    xmnc mos sky130_fd_pr__nfet_01v8 $sink {S VSS G ND D CCN B VSS}]
 
 # Track levels from the row up. COMP_N sits lowest, under VIN, away from LS, PB and BS: 5 fF from COMP_N
 # onto PB was enough to lift the firing current 30%. The MIM nets sit on top, where their risers come down.

@@ -292,3 +292,36 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   at ff_hot (icomp_cal_ua, make mc, 200 samples each): the 17.6 uA inverter and the second gate, whose
   starvers are bypassed only in operation, both sit near their thresholds. No row binds it; the datasheet
   is to state it.
+
+### The limit cycle's cause: the CCN share (r2_boost_release, DR1)
+- Seen: waveforms of load_step at tt, 500 pF (composed extracted deck of c885fdd): during a firing CCN rose
+  with the gate (0.17 V against 0.37 V), and after it fell back towards OUT1 through Rz in some 30-50 ns,
+  dragging the gate down with it through Cc; with the detector's pull the output fell back through the
+  trip point, and the last firing ran on past the output's entry into 1 %.
+- Cause: a firing's lasting lift is its charge over Cc + C_gate, whatever the CCN share; the share only sets
+  how much of it shows at once. With the output following the gate (the follower's Cgs bootstrapped)
+  C_gate is about 1 pF, so Cc / (Cc + C_gate) is near 0.9, not the 0.75 that was drawn: the share was too
+  small, the lift shrank after each firing, and the comparator fired again.
+- Attempts (quick runs of the composed extracted decks, boost devices edited; boost_late_ns / firings on
+  the rising edge / undershoot at tt 500 pF, ss_cold 500 pF, ff_hot 1.62 V 100 pF, tt 100 pF):
+  - buckets of 3 and 5 pF at the 0.75 share: late 17.8-34.8 ns, 4-7 firings (the smaller quantum made the
+    cycle faster, not shorter);
+  - share 0.9 alone: one firing everywhere and no late conduction, but 153.1 mV undershoot at ff_hot
+    1.62 V, 100 pF (the gate moves at I (1 - 0.9) / C_gate);
+  - share 0.9 with the feed doubled (limiter 200 um): 116.7 mV there; with the bucket also doubled the
+    output stood 67-95 mV high for 2.5-2.8 us;
+  - share 0.9, limiter 200 um, buckets of 8 and 10 pF: the firing fell short at ff_hot and the boost fired
+    again, 3.0 and 4.0 ns late;
+  - share 0.9, limiter 200 um, 20 pF behind 4 and 8 kOhm: one firing, 0 ns, undershoot 116.8 mV, the output
+    60-86 mV high for about 3 us at tt and ff_hot, 500 pF.
+- Fix: the CCN sink at 1.2 times the replica (share 0.9), both limiters doubled (200 and 150 um), buckets
+  of 15 and 11.25 pF behind about 4 and 5.3 kOhm. Quick decks: one firing at every probe, 0 ns late,
+  undershoot 119.6 mV (ff_hot 1.62 V, 100 pF), 94.9 mV (tt 100 pF).
+- Left open: the one firing still carries more than the gate's 10 mA need at 500 pF, where the output
+  recovers slowly and the comparator holds longer: the output stands 29-55 mV high 1 us after the edge
+  (vout_1us_up_mv) and the loop takes about 3 us to bring it back into 1 %.
+- After the signoff run of this circuit: one firing at tt and ff_hot, two at ss_cold (dr1_boost_firings_up,
+  listed; both end before the output's first entry into 1 %); r2_boost_release and dr2_small_step_release
+  0 ns at every corner. The over-lift is largest at ff_hot, 500 pF: 114 mV (10 mA) and 124 mV (1 mA) 1 us
+  after the edge, within row 2's 150 mV. A lower share did not help (quick decks of that run): 0.85 and
+  0.8 gave two or three firings at every probe and 75-79 mV over-lift at tt, 500 pF.
