@@ -25,27 +25,27 @@ listed in signoff/pending.
    * - DR1
      - 0 -> 10 mA: Cc carries OUT1 up with each boost, the stage undoes the lift and the comparator fires again for microseconds
      - high
-     - The boost sinks CCN at 3/4 of its gate feed and the detector sources CCN past a dead zone, so Cc's charge moves with the gate
+     - The boost sinks CCN at 0.9 of its gate feed (Cc / (Cc + C_gate) with the output following the gate; 3/4 let each lift decay and fire the boost again) and the detector sources CCN past a dead zone, so Cc's charge moves with the gate
      - load_step: dr1_boost_firings_up, dr1_boost_firings_dn, r2_boost_release
-     - Firings up 2-6 a corner (listed); firings down 0 everywhere; boost conduction after recovery 0 ns at 100 pF and at ff_hot, 6.9 ns at tt 500 pF (listed; a limit cycle with the detector, design notes)
+     - Firings up 1 at tt and ff_hot, 2 at ss_cold (listed); firings down 0 everywhere; boost conduction after recovery 0 ns at every corner and at ff_hot 1.62 V (met)
    * - DR2
      - Nothing bounds the boost's charge per firing: the gate over-lifts during the comparator's release
      - high
-     - Limiter from a PB mirror; a 20 pF charge bucket behind about 2 kOhm in its feed bounds the charge of one firing
+     - Limiter from a PB mirror (200 um); a 15 pF charge bucket behind about 4 kOhm in its feed bounds the charge of one firing
      - load_step: boost_q_per_firing_pc, overshoot_up_mv; dr2_small_step_release, dr2_small_step_overshoot
-     - 0 -> 1 mA into 500 pF: overshoot 71.0-91.7 mV (met), boost conduction after recovery 6.5 ns at tt, 10.7 ns at ss_cold (listed)
+     - 0 -> 1 mA into 500 pF: overshoot 38.9-127.1 mV (met), boost conduction after recovery 0 ns at every corner (met); one firing carries 2.0-3.5 pC, more than a 1 mA step needs (see CR4)
    * - DR3
      - The follower droops n U_T ln(I/I_bleed) before a slow comparator acts
      - high
      - Threshold to COMP_N within 6 ns (capacitive speed-up in the first stage)
      - comp_delay, comp_trigger_delay (drawn); r2_undershoot
-     - Drawn comparator alone 4.60-5.91 ns (comp_trigger_delay, met); in the regulator's bench 4.72-6.05 ns (comp_delay, listed); undershoot 48.5-105.2 mV, 111.8 mV at ff_hot 1.62 V (met)
+     - Drawn comparator alone 4.60-5.91 ns (comp_trigger_delay, met); in the regulator's bench 4.72-6.05 ns (comp_delay, listed); undershoot 53.9-109.9 mV, 114.7 mV at ff_hot 1.62 V (met)
    * - DR4
      - The detector cannot pull 0.2 V of gate within the edge and the stage fights it
      - high
      - Current-mode detector, x6 onto GATE, dead-zone copy into CCN; overshoot sink on VOUT from the error amplifier's OVH flag
      - load_step: dr4_gate_pull, r2_overshoot (and its low-supply row)
-     - Gate pulled 74.4-84.7 mV within the edge at ff_hot (listed); overshoot 139.1 mV at the corners, 147.4 mV at ff_hot 1.62 V (met)
+     - Gate pulled 74.4-84.7 mV within the edge at ff_hot (listed); overshoot 139.1 mV at the corners, 147.8 mV at ff_hot 1.62 V (met)
    * - DR5
      - PSR at 1 kHz pinned to the bandwidth ceiling
      - medium
@@ -117,7 +117,7 @@ listed in signoff/pending.
      - high
      - Low-supply rows locked; pass array 1.0 mm (gate 235 fF lighter), overshoot sink
      - load_step: r2_*_low_supply, dr4_gate_pull
-     - Undershoot at ff_hot 1.62 V 111.8 mV, overshoot there 147.4 mV (met)
+     - Undershoot at ff_hot 1.62 V 114.7 mV, overshoot there 147.8 mV (met)
    * - CR3
      - After the falling edge the loop winds the gate below its no-load level and the output rings through 970 mV
      - high
@@ -127,9 +127,9 @@ listed in signoff/pending.
    * - CR4
      - The boost over-lifts: 1.08 V after the rising edge, 20-25 mV high for 2 us
      - medium
-     - Faster comparator release (CR1) and the charge bucket in the boost's feed
+     - Faster comparator release (CR1), the charge bucket in the boost's feed, one firing per edge (DR1)
      - load_step: overshoot_up_mv, vout_1us_up_mv, boost_q_per_firing_pc
-     - Overshoot 139.1 mV worst at the corners (r2_overshoot, met); the firings still over-lift the gate on slow edges, see DR1
+     - Overshoot 139.1 mV worst at the corners (r2_overshoot, met); open: at 500 pF the one firing over-lifts, the output 27-114 mV high 1 us after a 10 mA edge and 124 mV after a 1 mA edge at ff_hot, back within 1 % in about 3 us
    * - CR5
      - Row 1 has 3 sigma to its window: the OTA's lvt mirror carries 84 % of the offset variance
      - medium
