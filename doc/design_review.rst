@@ -51,7 +51,7 @@ listed in signoff/pending.
      - medium
      - A floor of 150 kHz on the loop's crossing, phase paid by Rz
      - loop_ac: dr5_ugf_floor, r3; psr: r4_psr_1k
-     - First crossing 115.7-132.9 kHz (listed); PSR at 1 kHz 46.32 dB worst (met); phase margin 46.7 deg worst (met)
+     - First crossing 115.5-132.9 kHz (listed); PSR at 1 kHz 46.32 dB worst (met); phase margin 46.7 deg worst (met)
    * - DR6
      - Iq read with the comparator parked at its trip point draws crowbar current
      - medium
@@ -143,7 +143,7 @@ listed in signoff/pending.
      - loop_ac: r3_phase_margin_high_supply, r3_phase_margin
      - 54.8 deg at ss_cold 1.98 V, 100 uA, 100 pF (met)
 
-Figures from the clean-clone `.ci/run` on commit f46e88b (2026-12-25): `signoff run signoff/kalm_rail.toml`,
-its spec check in 1567 s; the undershoot path's own rows (comp_trigger_delay among them) from
-`signoff run signoff/undershoot.toml` on 1b2761a, the same circuit. The 200-sample mismatch figures are
-from `make mc` (doc/mismatch.md names its runs).
+Figures from the clean-clone `.ci/run` on commit 0282257 (2026-12-25): `signoff run signoff/kalm_rail.toml`,
+SIGNOFF OPEN in 866 s, and `signoff run signoff/undershoot.toml` (comp_trigger_delay among its rows),
+SIGNOFF PASS in 52 s. The 200-sample mismatch figures are from `make mc` (doc/mismatch.md names its runs);
+the crossings are in doc/crossings.md, run on 0bc2f5e, the same circuit.

@@ -48,10 +48,8 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit f46e88b (2026-12-25); it ended SIGNOFF FAIL only
-because comp_delay, newly missed by 0.05 ns at ff_hot, was not yet on signoff/pending. The clean-clone
-run of 1b2761a, which adds that row, exited 0 with the same circuit: pytest 51 passed, SIGNOFF OPEN and
-SIGNOFF PASS (see Sign-off below). Every bench
+Figures from the clean-clone run of `.ci/run` on commit 0282257 (2026-12-25; exit 0, pytest 51 passed,
+SIGNOFF OPEN and SIGNOFF PASS, see Sign-off below). Every bench
 simulated pass_array, trim_dac, boost and comparator as extracted by Magic from their layouts (the run
 folders' cells.spice) and the other five blocks as schematics with estimated wire loads, although
 signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over
@@ -62,16 +60,16 @@ crossings, the loads and capacitances each row sets, and its mismatch samples.
 |---|---|---|---|---|
 | Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.63-999.64 mV | 999.60 mV, ss_cold | met |
 | 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 996.52 / 1001.84 mV | met |
-| 1: boost current at rest, 20 samples | at most 1 uA | 4.5e-6 uA | 8.4e-6 uA, ff_hot | met |
+| 1: boost current at rest, 20 samples | at most 1 uA | 4.0e-6 to 4.4e-6 uA | 8.3e-6 uA, ff_hot | met |
 | Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 573.2 mV | 475.9 mV, ss_cold | met |
-| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 56.4 (500 pF), 93.6 mV (100 pF) | 105.2 mV, ff_hot 100 pF; 111.8 mV at 1.62 V | met |
-| 2: overshoot (either edge) | at most 150 mV | 106.7-116.0 mV | 139.1 mV, ff_hot 100 pF; 147.4 mV at 1.62 V | met |
-| 2: boost conduction after the output recovers to 1 % | 0 ns | 0 (100 pF), 6.9 ns (500 pF) | 6.9 ns, tt 500 pF (0 ns at ff_hot, and at 1.62 V) | missed, listed |
+| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 61.0 (500 pF), 93.0 mV (100 pF) | 109.9 mV, ff_hot 100 pF; 114.7 mV at 1.62 V | met |
+| 2: overshoot (either edge) | at most 150 mV | 87.5-107.1 mV | 139.1 mV, ff_hot 100 pF; 147.8 mV at 1.62 V | met |
+| 2: boost conduction after the output recovers to 1 % | 0 ns | 0 ns | 0 ns at every corner, and at ff_hot 1.62 V | met |
 | 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 60.8 deg | 46.7 deg, ff_hot 500 pF no load; 54.6 deg at ss_cold 1.98 V | met |
 | 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot 100 pF | met |
-| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.23 dB | 9.25 dB, ff_hot 500 pF | stretch, missed |
+| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.54 dB | 9.45 dB, ff_hot 500 pF | stretch, missed |
 | 5: quiescent current, no load | at most 60 uA | 51.31 uA | binds at typical | met |
-| 6: start-up settling to 1 % | at most 100 us | 14.18-14.27 us | 15.47 us, ss_cold 10 mA | met |
+| 6: start-up settling to 1 % | at most 100 us | 14.65-14.74 us | 15.75 us, ff_hot no load | met |
 | 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
 | 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.97-970.65 mV | 967.56 / 974.40 mV | met |
 | 7: trip before calibration (reported) | | 961.5-973.8 mV | 961.5-977.4 mV | reported |
@@ -80,17 +78,23 @@ crossings, the loads and capacitances each row sets, and its mismatch samples.
 | Comparator threshold to COMP_N, drawn comparator alone with the boost's switch | at most 6 ns | | 5.91 ns, ff_hot (signoff/undershoot.toml) | met |
 | Comparator threshold to COMP_N and release, with wiring (CR1) | at most 4 ns | 5.59 / 4.91 ns | 6.08 / 5.64 ns | missed, listed |
 | Comparator supply current at rest | at most 14 uA | 13.35 uA | binds at typical | met |
-| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1015.8-1029.8 mV | 1031.2 mV, ff_hot | met |
+| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1011.5-1018.3 mV | 1029.4 mV, ff_hot 500 pF | met |
 | Start-up peak with VREF 20 us late | at most 1050 mV | 1041.5 mV | 1052.5 mV, ff_hot | missed, listed |
-| Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.6-1002.0 mV | 1002.0 mV | met |
-| Boost firings on the 0 -> 10 mA edge | at most 1 | 4-6 | 6 | missed, listed |
-| Boost conduction after recovery, 0 -> 1 mA into 500 pF | 0 ns | 6.5 ns | 10.7 ns, ss_cold | missed, listed |
+| Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.5-1002.0 mV | 1002.0 mV | met |
+| Boost firings on the 0 -> 10 mA edge | at most 1 | 1 | 2, ss_cold | missed, listed |
+| Boost conduction after recovery, 0 -> 1 mA into 500 pF | 0 ns | 0 ns | 0 ns | met |
 | Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 74.4 mV, ff_hot 500 pF | missed, listed |
-| First unity-gain crossing | at least 150 kHz | 118.9-125.3 kHz | 115.7 kHz, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing | at least 150 kHz | 118.9-125.3 kHz | 115.5 kHz, ff_hot 500 pF | missed, listed |
 | Output with CLK stopped | 990-1010 mV | 999.63-999.64 mV | 999.60 mV | met |
 | 0 -> 10 mA during calibration, boost off | at most 150 mV | 224.9 mV | 296.0 mV, ff_hot | missed, listed (CAL_DONE is power-good) |
 
-The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md; the design review's
+One boost firing lifts the gate by a bounded charge, which at 500 pF is more than the step needs: 1 us after a
+rising edge the output stands 27-114 mV high (124 mV after a 1 mA edge at ff_hot) and the loop brings it back
+within 1 % in about 3 us. This is within row 2's overshoot limit and stays open in the review table (CR4).
+
+The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (the 200-sample runs predate
+the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
+samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
 is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the trim logic's
 self-checking bench and OpenROAD flow, three of the four planted faults, and the datasheet.
@@ -105,7 +109,7 @@ bench of the whole regulator simulates in place of the schematics.
 |---|---|---|
 | pass_array | 20 native units of 10 x 5 um, each in its own guard ring and native marker, metal3 straps for 10 mA | 2716.8 |
 | trim_dac | 85 W=2 L=4 sink units in a one-dimensional common centroid with end dummies, steering switches and input buffers | 8435.4 |
-| boost | limiter and replica side by side, the 20 pF and 15 pF buckets and the PB capacitor beside the row | 23898 |
+| boost | limiter and replica side by side, the 15 pF and 11 pF buckets and the PB capacitor beside the row | 19662 |
 | comparator | input pair ABBA with end dummies, load and degeneration resistors interleaved, the fast path in one line | 114009 |
 
 ![pass array](doc/layout_pass_array.png) ![trim DAC](doc/layout_trim_dac.png)
@@ -126,7 +130,7 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
     make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
 
 `.ci/run` installs pytest and calls `make test`. It needs ngspice 45 with Verilator (for `ngspice vlnggen`),
-Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`. `make crossings` took 42 minutes on 4
+Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`. `make crossings` took 23 minutes on 7
 cores and `make mc` about two hours (dc_load 13 minutes and trip 8-25 minutes a corner, beside other
 runs); neither is part of CI.
 
@@ -137,7 +141,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of 1b2761a on 8 cores, verdict |
+| configuration | what it signs off | wall time, clean-clone run of 0282257 on 8 cores, verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 1478 s (beside make mc), SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 57 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 866 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 52 s, SIGNOFF PASS |
