@@ -63,7 +63,7 @@ listed in signoff/pending.
      - high
      - Start-up hold in ea_cs (GATE low, OUT1 high) until BIAS_OK
      - startup: dr7_startup_peak, dr7_vref_late_peak
-     - Start-up peak 1031.2 mV worst (met); with VREF 20 us late 1052.5 mV at ff_hot 500 pF (listed)
+     - Start-up peak 1029.4 mV worst (met); with VREF 20 us late 1052.5 mV at ff_hot 500 pF (listed: the error amplifier winds up while VREF is below the output, design notes)
    * - DR8
      - Leaving calibration fires the boost
      - high

@@ -325,3 +325,17 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   0 ns at every corner. The over-lift is largest at ff_hot, 500 pF: 114 mV (10 mA) and 124 mV (1 mA) 1 us
   after the edge, within row 2's 150 mV. A lower share did not help (quick decks of that run): 0.85 and
   0.8 gave two or three firings at every probe and 75-79 mV over-lift at tt, 500 pF.
+
+### The output overshoots when VREF comes late (dr7_vref_late_peak)
+- Seen: startup at ff_hot, 500 pF, no load, VREF ramping from 20 to 30 us: the output peaks at 1052.5 mV at
+  33.5 us (limit 1050 mV; 1027.9 mV at ss_cold and 1041.5 mV at tt; signoff run on 0bc2f5e).
+- Cause (waveforms of that deck): while VREF is below the output (0.54 V, held by the native follower's
+  leakage), the loop drives the gate to 0 V and OUT1 to the rail. Once VREF passes the output, the gate has
+  to rise 0.5 V before the follower conducts, OUT1 slews down at the OTA's current into its 5 pF, and the
+  output lags the ramp by about 3 us; the stage then drives the gate 130 mV past its no-load level and the
+  output overshoots. The detector does not see a rise of 0.17 V/us, and the overshoot sink on VOUT cannot
+  hold a follower driven that far.
+- Attempts (quick runs of the composed deck, one device edited): the overshoot sink on VOUT at W = 4 and 8
+  (was 2): 1053.1 and 1054.6 mV; the stage's standing sink at two NB units (was one): 1050.1 mV.
+- Left open: the fix belongs to the windup itself (OUT1 held short of the rail while the output is above
+  VREF, or the gate held near its conduction edge); dr7_vref_late_peak stays listed at 1052.5 mV.
