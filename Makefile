@@ -9,7 +9,7 @@ include mk/sweeps.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff gmid pass_array
+.PHONY: all typical test pytest signoff gmid pass_array sar flow
 
 all: typical
 
@@ -28,6 +28,14 @@ typical: cosim
 # gm/ID tables of the kit devices at the three corners (build/gmid/)
 gmid:
 	$(PYTHON) tools/gmid.py --summary
+
+# the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
+sar:
+	bash benches/sar_bench.sh
+
+# the trim logic through the stock OpenROAD flow on sky130hd (build/flow)
+flow:
+	bash flow/run.sh
 
 # the pass array's netlist is typed out by a script
 pass_array:

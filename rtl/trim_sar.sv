@@ -1,42 +1,9 @@
-// trim_sar: start-up offset trim of the kalm-rail comparator by a 5-bit
-// successive-approximation search. VIN domain, for sky130_fd_sc_hd.
-//
-// Ports
-//   CLK       start-up clock (1 MHz nominal)
-//   RST_N     active-low asynchronous power-on reset
-//   COMP      comparator decision, asynchronous to CLK: 1 = the comparator's
-//             input (on the threshold tap during calibration) is BELOW its
-//             trip point, i.e. the trip point is too high
-//   TRIM      trim code; a higher code raises the trip point
-//   CAL_EN    1 while calibrating: the comparator input sits on the threshold tap
-//   BOOST_EN  enables the boost path once the trim is final
-//   CAL_DONE  1 once the trim is final; TRIM then holds until the next reset
-//   COMP_TOGGLED  1 if the synchronised COMP changed value during the search;
-//             0 after a search that saw a constant COMP (stuck comparator or an
-//             offset beyond the trim range). Status only, may be left open.
-//
-// Sequence, counting rising CLK edges after RST_N rises (default parameters):
-//   reset      TRIM = 10000, CAL_EN = 1, BOOST_EN = 0, CAL_DONE = 0
-//   edges 1-16 wait (WAIT_START cycles) for the analog blocks to settle
-//   per bit b = 4 down to 0, a slot of WAIT_BIT + 2 edges:
-//     set      TRIM[b] = 1 (bit 4 is already set by the reset)
-//     hold     WAIT_BIT edges: the comparator settles and its decision crosses
-//              the two-flop synchroniser
-//     decide   TRIM[b] kept if COMP = 0, cleared if COMP = 1
-//   bit 4: set 17, decide 20; bit 3: 21/24; bit 2: 25/28; bit 1: 29/32;
-//   bit 0: set 33, decide 36, and CAL_EN falls on the same edge
-//   edge 38    (WAIT_BOOST edges later) BOOST_EN = 1 and CAL_DONE = 1
-// About 36 us from reset release to the end of calibration at 1 MHz.
-//
-// The decision at the decide edge reads the synchroniser's second flop, which
-// holds COMP as sampled two edges earlier: the first hold edge, one full clock
-// period after TRIM[b] changed. With WAIT_BIT = 2 the comparator has one period
-// to settle, and the sample has one more period to resolve metastability.
+// Start-up trim search
 
 module trim_sar #(
     parameter int WAIT_START = 16,  // cycles from reset release to bit 4's set, >= 1
     parameter int WAIT_BIT   = 2,   // hold cycles between a set and its decide, >= 2
-                                    // (the synchroniser's latency, see above)
+                                    // (the synchroniser's latency)
     parameter int WAIT_BOOST = 2    // cycles from CAL_EN falling to BOOST_EN, >= 1
 ) (
     input  logic       CLK,
@@ -120,6 +87,8 @@ module trim_sar #(
       end
 
       S_DECIDE: begin
+        // Decide from comp_s: it holds COMP as sampled on the first hold edge, one full period after
+        // the set, so the comparator has settled and the sample has had a period to resolve.
         // COMP = 1: trip point too high, the bit comes off; COMP = 0: it stays.
         trim_nx[bit_sel] = ~comp_s;
         if (bit_sel == 3'd0) begin

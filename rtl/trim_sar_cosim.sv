@@ -1,13 +1,8 @@
-// trim_sar_cosim: trim_sar packed for the ngspice d_cosim code model.
-// Simulation wrapper only, not synthesised.
-//
-// vlnggen maps the d_cosim instance's ports by Verilator's port order, which
-// does not follow the declaration order when there are several scalar ports.
-// One input vector and one output vector fix the order. The d_cosim shim maps
-// the first bit of each XSPICE port list to the vector's MSB:
-//   d_in  [COMP RST_N CLK]                                  = din[2:0]
-//   d_out [CAL_DONE BOOST_EN CAL_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0] = dout[7:0]
-// COMP_TOGGLED is left open: the analog benches count COMP edges themselves.
+// Trim logic for d_cosim
+
+// vlnggen maps the d_cosim ports by Verilator's port order, which does not follow the declaration order
+// with several scalar ports, so one input and one output vector fix it. The shim puts the first bit of each
+// XSPICE port list on the vector's MSB. Simulation wrapper only, not synthesised.
 
 module trim_sar_cosim (
     input  logic [2:0] din,   // {COMP, RST_N, CLK}

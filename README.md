@@ -39,10 +39,12 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 |---|---|
 | `ip/` | one block a file; `ip/kalm_rail.sp` wires them; `ip/pass_array.sp` is written by `tools/gen_pass_array.py` |
 | `rtl/` | the trim logic and its d_cosim wrapper |
-| `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each |
+| `tb/` | the trim logic's search bench (Icarus and Verilator) and its reset test (Icarus) |
+| `flow/` | the trim logic's OpenROAD configuration, constraints and run script |
+| `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each; `sar_bench.sh` and `sar_flow.sh` run the logic's benches for signoff |
 | `layout/` | the Magic script of the undershoot path, one file a cell (`layout/common.tcl` has the shared procedures) |
 | `tools/` | gm/ID tables, the pass-array generator, the sweep report writer |
-| `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout fault |
+| `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout and logic faults |
 | `signoff/` | the two sign-off configurations, their locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
 | `doc/` | design review table, design notes, mismatch and crossing records, layout pictures |
 
@@ -68,7 +70,7 @@ crossings, the loads and capacitances each row sets, and its mismatch samples.
 | 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 60.8 deg | 46.7 deg, ff_hot 500 pF no load; 54.6 deg at ss_cold 1.98 V | met |
 | 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot 100 pF | met |
 | 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.54 dB | 9.45 dB, ff_hot 500 pF | stretch, missed |
-| 5: quiescent current, no load | at most 60 uA | 51.31 uA | binds at typical | met |
+| 5: quiescent current, no load | at most 60 uA | 51.31 uA, and 1.0-1.3 uA for the trim logic at 1 MHz | binds at typical | met |
 | 6: start-up settling to 1 % | at most 100 us | 14.65-14.74 us | 15.75 us, ff_hot no load | met |
 | 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
 | 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.97-970.65 mV | 967.56 / 974.40 mV | met |
@@ -96,8 +98,24 @@ The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (t
 the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
 samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
-is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the trim logic's
-self-checking bench and OpenROAD flow, three of the four planted faults, and the datasheet.
+is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the two planted faults
+in circuits, and the datasheet.
+
+The trim logic has its own benches, which no analog corner bears on (same CI run):
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Failed checks of the search bench, Icarus 13 and Verilator 5 | 0 | 0 | met |
+| Searches checked, at least one for each of the 32 codes | at least 32 | 123 | met |
+| Outputs unknown after reset, Icarus | 0 | 0 | met |
+| Setup slack, slow and fast corners, 5 % derate (OpenROAD, sky130_fd_sc_hd) | at least 0 ns | 8.345 ns, slow | met |
+| Hold slack, same | at least 0 ns | 0.161 ns, fast | met |
+| Detailed router's violations | 0 | 0 | met |
+
+The logic's supply current at 1 MHz, from the flow's power report with its default switching activity, is
+1.31 uA at the slow corner (ss, 100 C, 1.60 V; 0.52 uA of it leakage) and 1.00 uA at the fast corner (ff,
+-40 C, 1.95 V). The transistor benches run the logic in d_cosim, which draws nothing, so row 5's 51.31 uA
+leaves it out: with it the regulator draws about 52.6 uA.
 ## Layout
 
 The undershoot path is drawn by `layout/*.tcl` (Magic with the kit's device generators; `make gds` writes
@@ -128,6 +146,8 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
     make mc           # 200 fixed-seed mismatch samples of dc_load and trip at tt, ss_cold, ff_hot (doc/mismatch.md)
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
+    make sar          # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
+    make flow         # the trim logic through OpenROAD on sky130hd, slow and fast corners (build/flow)
 
 `.ci/run` installs pytest and calls `make test`. It needs ngspice 45 with Verilator (for `ngspice vlnggen`),
 Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`. `make crossings` took 23 minutes on 7
