@@ -339,3 +339,16 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   (was 2): 1053.1 and 1054.6 mV; the stage's standing sink at two NB units (was one): 1050.1 mV.
 - Left open: the fix belongs to the windup itself (OUT1 held short of the rail while the output is above
   VREF, or the gate held near its conduction edge); dr7_vref_late_peak stays listed at 1052.5 mV.
+
+### The loop's first crossing under 150 kHz (dr5_ugf_floor)
+- Seen: loop_ac, clean-clone CI run on 0282257: first unity-gain crossing 115.5-132.9 kHz over the corners
+  (115.5 kHz at ff_hot, 500 pF, no load, where row 3 is also worst at 46.7 deg); row 4's PSR at 1 kHz is met
+  (46.3 dB), which is what the floor was set for.
+- Cause: at 500 pF and no load the follower's pole sits a few hundred kHz up; a crossing raised towards it
+  eats the phase that row 3 needs.
+- Attempts (quick runs of the composed loop_ac decks of that circuit; first crossing / phase margin at
+  ff_hot 500 pF no load, and at tt 100 pF no load): Cc 6 pF (was 8): 134.6 kHz / 41.4 deg, 147.4 kHz;
+  OTA tail three NB units (was two, the OVH reference scaled with it): 131.2 kHz / 42.9 deg, 146.7 kHz;
+  four NB units: 140.6 kHz / 40.8 deg, 160.7 kHz. Each lost row 3 at ff_hot before the floor was reached.
+- Left open: the floor and row 3 cannot both hold at ff_hot, 500 pF, no load with this compensation;
+  dr5_ugf_floor stays listed at 115.5 kHz.
