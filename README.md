@@ -44,7 +44,7 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 | `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each; `sar_bench.sh` and `sar_flow.sh` run the logic's benches for signoff |
 | `layout/` | the Magic script of the undershoot path, one file a cell (`layout/common.tcl` has the shared procedures) |
 | `tools/` | gm/ID tables, the pass-array generator, the sweep report writer |
-| `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout and logic faults |
+| `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout, logic and circuit faults |
 | `signoff/` | the two sign-off configurations, their locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
 | `doc/` | design review table, design notes, mismatch and crossing records, layout pictures |
 
@@ -98,8 +98,8 @@ The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (t
 the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
 samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
-is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the two planted faults
-in circuits, and the datasheet.
+is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the planted circuit fault
+that must move a figure of the model, and the datasheet.
 
 The trim logic has its own benches, which no analog corner bears on (same CI run):
 
