@@ -51,7 +51,8 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 ## Results
 
 Figures from the clean-clone run of `.ci/run` on commit 0282257 (2026-12-25; exit 0, pytest 51 passed,
-SIGNOFF OPEN and SIGNOFF PASS, see Sign-off below). Every bench
+SIGNOFF OPEN and SIGNOFF PASS); the run of 3701c97, the same circuit with the logic's benches added, gave
+the same figures. Every bench
 simulated pass_array, trim_dac, boost and comparator as extracted by Magic from their layouts (the run
 folders' cells.spice) and the other five blocks as schematics with estimated wire loads, although
 signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over
@@ -101,7 +102,7 @@ findings, each with its run and figure, are in doc/design_review.rst; every fail
 is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the planted circuit fault
 that must move a figure of the model, and the datasheet.
 
-The trim logic has its own benches, which no analog corner bears on (same CI run):
+The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of 3701c97):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -161,7 +162,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of 0282257 on 8 cores, verdict |
+| configuration | what it signs off | wall time, clean-clone run of 3701c97 on 8 cores (19 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification | 866 s, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 52 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification, the logic fault and one circuit fault | 1044 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 51 s, SIGNOFF PASS |
