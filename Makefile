@@ -9,7 +9,7 @@ include mk/sweeps.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff gmid pass_array sar flow
+.PHONY: all typical test pytest signoff gmid pass_array sar flow model
 
 all: typical
 
@@ -29,6 +29,13 @@ typical: cosim
 gmid:
 	$(PYTHON) tools/gmid.py --summary
 
+# the Verilog-A model, compiled by OpenVAF (the model bench compiles its own copy in each run folder)
+model: build/model/kalm_rail.osdi
+
+build/model/kalm_rail.osdi: model/kalm_rail.va
+	mkdir -p build/model
+	openvaf model/kalm_rail.va -o $@
+
 # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
 sar:
 	bash benches/sar_bench.sh
@@ -44,7 +51,7 @@ pass_array:
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim gds
+signoff: cosim gds model
 	@for c in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$c || exit 1; \

@@ -41,12 +41,13 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 | `rtl/` | the trim logic and its d_cosim wrapper |
 | `tb/` | the trim logic's search bench (Icarus and Verilator) and its reset test (Icarus) |
 | `flow/` | the trim logic's OpenROAD configuration, constraints and run script |
+| `model/` | the Verilog-A model (`kalm_rail.va`), its fit and record (`fit.py`) and their measurements (`measure.py`) |
 | `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each; `sar_bench.sh` and `sar_flow.sh` run the logic's benches for signoff |
 | `layout/` | the Magic script of the undershoot path, one file a cell (`layout/common.tcl` has the shared procedures) |
-| `tools/` | gm/ID tables, the pass-array generator, the sweep report writer |
+| `tools/` | gm/ID tables, the pass-array generator, the sweep report writer, the datasheet's plots (`plots.py`) |
 | `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout, logic and circuit faults |
 | `signoff/` | the two sign-off configurations, their locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
-| `doc/` | design review table, design notes, mismatch and crossing records, layout pictures |
+| `doc/` | the datasheet and its curves, design review table, design notes, mismatch and crossing records, layout pictures |
 
 ## Results
 
@@ -99,8 +100,8 @@ The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (t
 the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
 samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
-is in doc/design-notes.md. Not built yet, and on signoff/pending: the Verilog-A model, the planted circuit fault
-that must move a figure of the model, and the datasheet.
+is in doc/design-notes.md, and the datasheet is doc/datasheet.md. Not built yet, and on signoff/pending: the
+model's 10^5-step record (make record) and the planted circuit fault that must move a figure of the model.
 
 The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of 3701c97):
 
@@ -117,6 +118,20 @@ The logic's supply current at 1 MHz, from the flow's power report with its defau
 1.31 uA at the slow corner (ss, 100 C, 1.60 V; 0.52 uA of it leakage) and 1.00 uA at the fast corner (ff,
 -40 C, 1.95 V). The transistor benches run the logic in d_cosim, which draws nothing, so row 5's 51.31 uA
 leaves it out: with it the regulator draws about 52.6 uA.
+
+The Verilog-A model (model/kalm_rail.va) is fitted at each corner from short runs of the blocks, the drawn ones
+extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (signoff sim of the model
+bench at tt, ss_cold and ff_hot on the circuit of 0bc2f5e):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 8.84 % | 5.35 % | 18.81 % | met |
+| 2 on the model: worst undershoot over the record | at most 150 mV | 98.46 mV | 82.53 mV | 109.63 mV | met |
+| 2 on the model: worst overshoot over the record | at most 150 mV | 154.73 mV | 99.43 mV | 195.07 mV | missed, listed |
+| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 6.26 ns | missed, listed |
+
+The overshoot comes from bursts of short steps, whose boost lifts pile up; replayed on the transistors the
+worst burst at tt peaked at 1.156 V, so it is the circuit's (doc/design-notes.md).
 ## Layout
 
 The undershoot path is drawn by `layout/*.tcl` (Magic with the kit's device generators; `make gds` writes
@@ -147,6 +162,7 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
     make mc           # 200 fixed-seed mismatch samples of dc_load and trip at tt, ss_cold, ff_hot (doc/mismatch.md)
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
+    make model        # the Verilog-A model, compiled by OpenVAF (build/model)
     make sar          # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
     make flow         # the trim logic through OpenROAD on sky130hd, slow and fast corners (build/flow)
 

@@ -352,3 +352,22 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   four NB units: 140.6 kHz / 40.8 deg, 160.7 kHz. Each lost row 3 at ff_hot before the floor was reached.
 - Left open: the floor and row 3 cannot both hold at ff_hot, 500 pF, no load with this compensation;
   dr5_ugf_floor stays listed at 115.5 kHz.
+
+## Findings of the model and the datasheet runs
+
+### Bursts of short load steps stack the boost's lifts (model_record_overshoot)
+- Seen: the model's random record (4000 edges, 100 ns to 20 us dwell) overshoots 154.7 mV at tt and
+  195.1 mV at ff_hot (99.4 mV at ss_cold); the worst edge at tt follows a burst of short steps, the last a
+  0 -> 10 mA step held 218 ns. The same stretch replayed on the transistors at 500 pF (drawn blocks
+  extracted, trim held at 10000) peaked at 1.1555 V, the model at 1.1351 V.
+- Cause: every rising edge fires the boost, whose one firing carries more than a short step needs; the loop
+  takes microseconds to remove each excess (the over-lift under CR4), so close edges add up.
+- Left open, listed: no attempt yet.
+
+### Supply edges (line_step)
+- Seen: line_step at tt, 10 mA, 100 pF: a 1.62 -> 1.98 V edge in 1 us lifts the output 161.2 mV (31.4 mV
+  in 10 us); on the falling edge the output droops to the comparator's threshold and the boost fires three
+  to four times, then the output stands 70-85 mV high. PSR falls to 0.9-2.8 dB near the loop's crossing.
+- Cause: the follower's gate is driven from VIN through the common-source stage, so a fast VIN edge
+  reaches the gate before the loop can answer.
+- Left open: no row of the specification covers a supply edge; the datasheet states it as a limit.
