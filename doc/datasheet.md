@@ -91,8 +91,8 @@ Every figure is a transistor-level simulation of the whole regulator, or for the
 comparator and trim DAC with the logic. In every bench the comparator, trim DAC, boost and pass array are the
 netlists extracted by Magic from their layouts, and the other blocks (bias, error amplifier, detector,
 divider) are schematics with estimated wire loads. The last column says which part sets the figure: **X**
-where the drawn blocks set it, **S** where the schematic blocks do, **X+S** where both matter. No figure
-comes from the behavioural model, which is not built yet.
+where the drawn blocks set it, **S** where the schematic blocks do, **X+S** where both matter. No figure in
+this table comes from the behavioural model, whose own figures follow under Model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
@@ -143,6 +143,17 @@ supply current while calibrating is the startup bench's mean input current, with
 out. The comparator's own share of it, parked on its threshold, is 28 to 33 uA at
 ss_cold, 33 to 63 uA at tt and 38 to 183 uA at ff_hot over 200 mismatch samples each (trip bench, make mc).
 
+### Model
+
+model/kalm_rail.va is a continuous-time Verilog-A model of the regulator (OpenVAF), fitted at each corner
+from short runs of the blocks, the drawn ones extracted. Against the transistors, its undershoot on the 0 to
+10 mA step differs by 8.8 % at tt, 5.4 % at ss_cold and 18.8 % at ff_hot. Over a random record of 2000 load
+edges at each of 100 and 500 pF (dwell 100 ns to 20 us, bursts included), it undershoots at most 109.6 mV and
+overshoots up to 195.1 mV at ff_hot (154.7 mV at tt, 99.4 mV at ss_cold): bursts of short steps stack the
+boost's lifts, which the transistors confirm (1.156 V peak on the worst tt burst). Keep load bursts at least a
+few microseconds apart where the overshoot matters. These figures come from `signoff sim` of the model bench
+on the circuit of 0bc2f5e.
+
 ### Line transient and noise
 
 These figures were run outside CI, at tt only, on a working tree whose circuit, logic and layouts are those of
@@ -159,8 +170,7 @@ commit 0282257, with the same four blocks extracted.
 | | 10 Hz to 1 MHz | 127 | uV rms | S |
 | Output noise density | 1 kHz | 382 | nV/sqrt(Hz) | S |
 
-The line transient comes from benches/line_step.sp under `signoff sim` with its bench lines added to a copy of
-the configuration. The noise is an estimate. ngspice has no periodic noise analysis, so tools/plots.py runs
+The line transient comes from benches/line_step.sp under `signoff sim`. The noise is an estimate. ngspice has no periodic noise analysis, so tools/plots.py runs
 `.noise` on the psr deck of the CI run, with the calibrated state held by logic levels and the bench's
 reference and bias sources noiseless apart from their source resistances.
 
@@ -280,6 +290,8 @@ The following rows are open in signoff/pending and are printed unmet by every si
 | Comparator delay and release with wiring | 4 ns | 4.6 to 6.1 ns | The same cause. |
 | Start-up peak with VREF 20 us late | 1050 mV | 1052.5 mV at ff_hot, 500 pF | Bring VREF up with VIN. |
 | 0 to 10 mA step during calibration | 150 mV | 164 to 296 mV | Hold the core idle until CAL_DONE. |
+| Overshoot over the model's random load record | 150 mV | 154.7 mV at tt, 195.1 mV at ff_hot | Bursts of short load steps stack the boost's lifts. Keep bursts a few microseconds apart. |
+| Boost conduction after recovery over the model's record | 0 ns | 6.3 ns at ff_hot | The transistor load steps meet 0 ns at every corner and crossing. |
 
 At the crossings of the ranges (doc/crossings.md, run once outside CI on the same circuit), no run failed and
 the undershoot stays within 116.8 mV. There the boost fires twice at three more crossings, the comparator delay
@@ -312,10 +324,10 @@ Other limits that no row binds:
 
 ## What was not run
 
-- The Verilog-A model, its fit and its agreement with the transistors, and the long randomised load-step
-  record that runs on it, are not built. No figure here comes from a model.
-- The planted circuit fault that must move a figure of the model is not built, because the model is not. The
-  layout fault, the logic fault and one circuit fault are planted.
+- The model's long record, 10^5 load edges at each corner (make record), is not built; the model bench runs
+  2000 edges at each capacitance.
+- The planted circuit fault that must move a figure of the model is not built. The layout fault, the logic
+  fault and one circuit fault are planted.
 - Noise is an estimate from `.noise` at tt only. There is no periodic noise analysis, and the transient
   simulations carry no device noise.
 - The error amplifier, detector, bias and divider are not drawn. Their figures come from schematics with
