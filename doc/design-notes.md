@@ -371,3 +371,11 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
 - Cause: the follower's gate is driven from VIN through the common-source stage, so a fast VIN edge
   reaches the gate before the loop can answer.
 - Left open: no row of the specification covers a supply edge; the datasheet states it as a limit.
+
+### A first try at the model's planted fault
+- Tried: the boost's limiter at a quarter of its width (50 um, layout and schematic alike, the replica left
+  at 150 um), model bench at ff_hot (signoff sim on a copy of 1c8505b). The transistors' 0 -> 10 mA step then
+  undershoots 966.8 mV at 100 pF and 607.2 mV at 500 pF (the CCN sink, now three times the feed, drags the
+  gate down); the model follows within 1.4 and 15.7 %.
+- Failed: the model's random record stopped with "timestep too small" at 7.8 us, so the rows would fail for
+  want of a figure rather than on one. The fault stays unbuilt until the record runs through such a circuit.
