@@ -9,7 +9,7 @@ include mk/sweeps.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff gmid pass_array sar flow model
+.PHONY: all typical test pytest signoff gmid pass_array sar flow model record
 
 all: typical
 
@@ -35,6 +35,16 @@ model: build/model/kalm_rail.osdi
 build/model/kalm_rail.osdi: model/kalm_rail.va
 	mkdir -p build/model
 	openvaf model/kalm_rail.va -o $@
+
+# the model's long record: 10^5 load edges at each corner (half at 100 pF, half at 500 pF), then doc/record.md
+RECORD_STEPS ?= 50000
+record: cosim gds model
+	rm -rf build/record
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/kalm_rail.toml model --corner $$corner --at steps=$(RECORD_STEPS) --at record_only=1 \
+	        -j 1 --out build/record/$$corner > build/record.$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/record_report.py build/record
 
 # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
 sar:

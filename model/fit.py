@@ -647,6 +647,13 @@ def main():
     parser.add_argument("--skip-transistors", action="store_true", help="fit and record only (no agreement)")
     arguments = parser.parse_args()
 
+    # take the long record's settings from signoff's parameters (make record)
+    steps = os.environ.get("SIGNOFF_STEPS", os.environ.get("SIGNOFF_steps"))
+    if steps:
+        arguments.steps = int(float(steps))
+    if os.environ.get("SIGNOFF_RECORD_ONLY", os.environ.get("SIGNOFF_record_only")) == "1":
+        arguments.skip_transistors = True
+
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "fit")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
