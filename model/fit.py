@@ -651,7 +651,8 @@ def main():
     steps = os.environ.get("SIGNOFF_STEPS", os.environ.get("SIGNOFF_steps"))
     if steps:
         arguments.steps = int(float(steps))
-    if os.environ.get("SIGNOFF_RECORD_ONLY", os.environ.get("SIGNOFF_record_only")) == "1":
+    record_only = os.environ.get("SIGNOFF_RECORD_ONLY", os.environ.get("SIGNOFF_record_only"))
+    if record_only and float(record_only) == 1:
         arguments.skip_transistors = True
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "fit")).resolve()

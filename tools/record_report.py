@@ -46,7 +46,9 @@ def main():
         found = figures(logs[0])
         missing = [name for name in FIGURES if name not in found]
         if missing:
-            failed.append(f"{corner}: no {', '.join(missing)} in {logs[0]}")
+            causes = [line.strip() for line in logs[0].read_text().splitlines() if "failed" in line]
+            cause = f" ({causes[-1]})" if causes else ""
+            failed.append(f"{corner}: no {', '.join(missing)} in {logs[0]}{cause}")
         rows[corner] = found
         print(f"record_report: {corner}: {found}", flush=True)
 

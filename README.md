@@ -120,8 +120,8 @@ The logic's supply current at 1 MHz, from the flow's power report with its defau
 leaves it out: with it the regulator draws about 52.6 uA.
 
 The Verilog-A model (model/kalm_rail.va) is fitted at each corner from short runs of the blocks, the drawn ones
-extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (signoff sim of the model
-bench at tt, ss_cold and ff_hot on the circuit of 0bc2f5e):
+extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (clean-clone CI run of
+1c8505b):
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

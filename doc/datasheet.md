@@ -151,8 +151,8 @@ from short runs of the blocks, the drawn ones extracted. Against the transistors
 edges at each of 100 and 500 pF (dwell 100 ns to 20 us, bursts included), it undershoots at most 109.6 mV and
 overshoots up to 195.1 mV at ff_hot (154.7 mV at tt, 99.4 mV at ss_cold): bursts of short steps stack the
 boost's lifts, which the transistors confirm (1.156 V peak on the worst tt burst). Keep load bursts at least a
-few microseconds apart where the overshoot matters. These figures come from `signoff sim` of the model bench
-on the circuit of 0bc2f5e.
+few microseconds apart where the overshoot matters. These figures come from the clean-clone CI run of
+1c8505b.
 
 ### Line transient and noise
 
