@@ -101,7 +101,8 @@ the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load an
 samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
 is in doc/design-notes.md, and the datasheet is doc/datasheet.md. Not built yet, and on signoff/pending: the
-model's 10^5-step record (make record) and the planted circuit fault that must move a figure of the model.
+planted circuit fault that must move a figure of the model; make record's 10^5-edge decks time out
+(doc/record.md).
 
 The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of 3701c97):
 
@@ -163,6 +164,7 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
     make model        # the Verilog-A model, compiled by OpenVAF (build/model)
+    make record       # the model's 10^5-edge load record at each corner (doc/record.md)
     make sar          # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
     make flow         # the trim logic through OpenROAD on sky130hd, slow and fast corners (build/flow)
 
@@ -178,7 +180,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of 3701c97 on 8 cores (19 minutes in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of 58d4270 on 8 cores (24 minutes in all, beside make record), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator and its trim logic, every row of the specification, the logic fault and one circuit fault | 1044 s, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 51 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and one circuit fault | 1343 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 49 s, SIGNOFF PASS |
