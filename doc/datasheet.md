@@ -324,8 +324,9 @@ Other limits that no row binds:
 
 ## What was not run
 
-- The model's long record, 10^5 load edges at each corner (make record), is not built; the model bench runs
-  2000 edges at each capacitance.
+- The model's long record, 10^5 load edges at each corner (make record), did not finish: its decks of 50000
+  edges timed out after 20 minutes at every corner (doc/record.md). The model bench runs 2000 edges at each
+  capacitance.
 - The planted circuit fault that must move a figure of the model is not built. The layout fault, the logic
   fault and one circuit fault are planted.
 - Noise is an estimate from `.noise` at tt only. There is no periodic noise analysis, and the transient
