@@ -180,7 +180,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of 58d4270 on 8 cores (24 minutes in all, beside make record), verdict |
+| configuration | what it signs off | wall time, clean-clone run of deb5ea7 on 8 cores (17 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and one circuit fault | 1343 s, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 49 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and one circuit fault | 905 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 46 s, SIGNOFF PASS |
