@@ -2,8 +2,8 @@
 .subckt boost VIN VSS GATE CCN COMP_N PB
 
 * gate feed: a bucket of charge behind a PB-mirrored limiter
-* 15 pF bucket behind about 4 kOhm (refilled in about 60 ns): one firing lifts the gate to its 10 mA level
-* and the bucket's fall bounds it; 10 pF left the firing short of it at ff, 1.62 V and the boost fired again
+* 15 pF bucket behind about 4 kOhm (refilled in about 60 ns): one firing lifts the gate at least to its 10 mA
+* level, past it at 500 pF, and the bucket's fall bounds it; 10 pF fell short at ff, 1.62 V and fired again
 xrs VIN BS VSS sky130_fd_pr__res_high_po_0p35 l=2
 xcbk BS VSS sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
 * limiter from PB while the bucket is full, W = 200: with the CCN share at 0.9 the gate moves at
