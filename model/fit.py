@@ -523,16 +523,21 @@ def model_card(fit):
     return "\n".join(lines)
 
 
-def model_step(spice, vdd, card, cload):
-    text = spice.run(f"model_step_{cload}", f"""
-{card}
+def model_circuit(card, vdd, cload):
+    """The model regulator as the load-step benches drive it, without its load current."""
+    return f"""{card}
 vsup vs 0 {vdd}
 rsup vs VIN 0.5
 vref vr 0 1.0
 rref vr VREF 1k
 nreg VIN 0 VREF VOUT GATE OUT1 CCN IBST regulator
 .nodeset v(VOUT)=1.0 v(GATE)=0.75 v(OUT1)=1.1 v(CCN)=1.1
-cl VOUT 0 {cload}
+cl VOUT 0 {cload}"""
+
+
+def model_step(spice, vdd, card, cload):
+    text = spice.run(f"model_step_{cload}", f"""
+{model_circuit(card, vdd, cload)}
 iload VOUT 0 pwl(0 0 20u 0 20.1u 10m)
 .control
 set num_threads=1
@@ -614,14 +619,7 @@ def record(spice, vdd, card, cload, seed, steps):
         before = level
     say(f"model record at {cload}F: {steps} edges over {stop * 1e3:.2f} ms")
     spice.run(f"record_{cload}", f"""
-{card}
-vsup vs 0 {vdd}
-rsup vs VIN 0.5
-vref vr 0 1.0
-rref vr VREF 1k
-nreg VIN 0 VREF VOUT GATE OUT1 CCN IBST regulator
-.nodeset v(VOUT)=1.0 v(GATE)=0.75 v(OUT1)=1.1 v(CCN)=1.1
-cl VOUT 0 {cload}
+{model_circuit(card, vdd, cload)}
 iload VOUT 0 pwl(
 {chr(10).join('+ ' + point for point in points)}
 + )
