@@ -36,13 +36,15 @@ build/model/kalm_rail.osdi: model/kalm_rail.va
 	mkdir -p build/model
 	openvaf model/kalm_rail.va -o $@
 
-# the model's long record: 10^5 load edges at each corner (half at 100 pF, half at 500 pF), then doc/record.md
+# the model's long record: 10^5 load edges at each corner (half at 100 pF, half at 500 pF) in runs of 2000
+# edges, RECORD_JOBS at once a corner (ff_hot also at 1.62 V for its low-supply rows), then doc/record.md
 RECORD_STEPS ?= 50000
+RECORD_JOBS ?= 2
 record: cosim gds model
 	rm -rf build/record
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/kalm_rail.toml model --corner $$corner --at steps=$(RECORD_STEPS) --at record_only=1 \
-	        -j 1 --out build/record/$$corner > build/record.$$corner.log 2>&1 & \
+	        --at jobs=$(RECORD_JOBS) -j 1 --out build/record/$$corner > build/record.$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/record_report.py build/record
 

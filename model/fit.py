@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -453,21 +454,23 @@ wrdata path.txt v(vout) ig ic v(comp_n)
         cost += (k_share * lagged - wanted) ** 2
     tau_share = float(taus[int(np.argmin(cost))])
 
-    # bucket law: grid over the limiter's overdrive and the feed resistor
+    # bucket law: grid over the limiter's current with the bucket full, its overdrive and the feed resistor;
+    # the current is fitted, not taken at its peak, since the switch's first nanosecond adds a short spike
     start = np.argmax(t >= t_on)
     stop = np.argmax(t >= t3)
     step = 0.5e-9
     grid = np.arange(0, t[stop] - t[start], step)
     target = np.interp(grid, t[start:stop] - t[start], ig[start:stop])
-    v_ov, r_bk = np.meshgrid(np.arange(0.1, 1.0, 0.01), np.arange(1e3, 12e3, 100.0))
+    i_full, v_ov, r_bk = np.meshgrid(np.arange(0.3, 1.101, 0.05) * peak, np.arange(0.05, 1.0, 0.01),
+                                     np.arange(1e3, 12e3, 100.0), indexing="ij")
     drop, cost = np.zeros_like(v_ov), np.zeros_like(v_ov)
     for value in target:
-        current = peak * (np.maximum(v_ov - drop, 0.0) / v_ov) ** 2
+        current = i_full * (np.maximum(v_ov - drop, 0.0) / v_ov) ** 2
         cost += (current - value) ** 2
         drop += step * (current - drop / r_bk) / 15e-12
     k = np.unravel_index(np.argmin(cost), cost.shape)
-    v_ov, r_bk = float(v_ov[k]), float(r_bk[k])
-    rms = math.sqrt(float(cost[k]) / len(target)) / peak
+    i_full, v_ov, r_bk = float(i_full[k]), float(v_ov[k]), float(r_bk[k])
+    rms = math.sqrt(float(cost[k]) / len(target)) / i_full
 
     params = dict(v_lin=5e-3, a_2=3.0)
     low, high = 0.05e-9, 20e-9
@@ -480,9 +483,10 @@ wrdata path.txt v(vout) ig ic v(comp_n)
     tau = math.sqrt(low * high)
     say(f"  TAP/VREF {k_tap:.4f}, untrimmed slow trip {trip * 1e3:.1f} mV; delay to half the boost current "
         f"{delay_on * 1e9:.2f} ns, release {delay_off * 1e9:.2f} ns; poles {tau * 1e9:.2f} ns each")
-    say(f"  boost {peak * 1e6:.1f} uA, limiter overdrive {v_ov:.2f} V, bucket feed {r_bk / 1e3:.1f} kOhm "
-        f"(rms {rms * 100:.1f} % of the peak), CCN share {k_share:.3f} after {tau_share * 1e9:.2f} ns")
-    return dict(k_tap=k_tap, tau_1=tau, tau_2=tau, v_lin=params["v_lin"], a_2=params["a_2"], i_boost=peak,
+    say(f"  boost {i_full * 1e6:.1f} uA with the bucket full (peak {peak * 1e6:.1f} uA), limiter overdrive "
+        f"{v_ov:.2f} V, bucket feed {r_bk / 1e3:.1f} kOhm (rms {rms * 100:.1f} % of it), CCN share {k_share:.3f} "
+        f"after {tau_share * 1e9:.2f} ns")
+    return dict(k_tap=k_tap, tau_1=tau, tau_2=tau, v_lin=params["v_lin"], a_2=params["a_2"], i_boost=i_full,
                 c_bk=15e-12, r_bk=r_bk, v_ov=v_ov, k_share=k_share, tau_share=tau_share)
 
 
@@ -610,15 +614,20 @@ def record_load(seed, steps):
     return np.array(times), np.array(levels), now + 5e-6
 
 
-def record(spice, vdd, card, cload, seed, steps):
+# One ngspice run holds at most this many edges: a PWL source of 10^5 points took over 20 minutes a run.
+RECORD_CHUNK = 2000
+
+
+def record_run(spice, vdd, card, cload, seed, steps, name):
+    """One transient of the record: its own load sequence from seed, starting settled."""
     starts, levels, stop = record_load(seed, steps)
     points, before = ["0 0"], 0.0
     for start, level in zip(starts, levels):
         points.append(f"{start:.12g} {before:.6g}")
         points.append(f"{start + measure.EDGE:.12g} {level:.6g}")
         before = level
-    say(f"model record at {cload}F: {steps} edges over {stop * 1e3:.2f} ms")
-    spice.run(f"record_{cload}", f"""
+    say(f"model record {name}: {steps} edges over {stop * 1e3:.2f} ms")
+    spice.run(name, f"""
 {model_circuit(card, vdd, cload)}
 iload VOUT 0 pwl(
 {chr(10).join('+ ' + point for point in points)}
@@ -628,9 +637,11 @@ set num_threads=1
 set filetype=binary
 save v(vout) v(ibst)
 tran 2n {stop + 1e-6:.9g} 0 10n
-write record_{cload}.raw v(vout) v(ibst)
+write {name}.raw v(vout) v(ibst)
 .endc""", cells=False, model=True, minutes=20)
-    vectors = measure.read_raw(spice.folder / f"record_{cload}.raw")
+    raw = spice.folder / f"{name}.raw"
+    vectors = measure.read_raw(raw)
+    raw.unlink()
     try:
         t, vout, boost = vectors["time"], vectors["v(vout)"], vectors["v(ibst)"] / 1e3
     except KeyError as missing:
@@ -638,17 +649,33 @@ write record_{cload}.raw v(vout) v(ibst)
     return measure.edges(t, vout, boost, starts, stop)
 
 
+def record(spice, vdd, card, cload, seed, steps, jobs=1):
+    """The record at one load capacitance, in runs of RECORD_CHUNK edges; run k draws from seed + k."""
+    sizes = [min(RECORD_CHUNK, steps - first) for first in range(0, steps, RECORD_CHUNK)]
+    if not sizes:
+        raise FitError("the record has no edges")
+    names = [f"record_{cload}" if len(sizes) == 1 else f"record_{cload}_{k:03d}" for k in range(len(sizes))]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = [pool.submit(record_run, spice, vdd, card, cload, seed + k, size, name)
+                for k, (size, name) in enumerate(zip(sizes, names))]
+        return [edge for run in runs for edge in run.result()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--steps", type=int, default=2000, help="load edges in each record")
     parser.add_argument("--seed", type=int, default=20240517, help="seed of the record")
     parser.add_argument("--skip-transistors", action="store_true", help="fit and record only (no agreement)")
+    parser.add_argument("--jobs", type=int, default=1, help="record runs at once (one ngspice thread each)")
     arguments = parser.parse_args()
 
     # take the long record's settings from signoff's parameters (make record)
     steps = os.environ.get("SIGNOFF_STEPS", os.environ.get("SIGNOFF_steps"))
     if steps:
         arguments.steps = int(float(steps))
+    jobs = os.environ.get("SIGNOFF_JOBS", os.environ.get("SIGNOFF_jobs"))
+    if jobs:
+        arguments.jobs = int(float(jobs))
     record_only = os.environ.get("SIGNOFF_RECORD_ONLY", os.environ.get("SIGNOFF_record_only"))
     if record_only and float(record_only) == 1:
         arguments.skip_transistors = True
@@ -707,7 +734,7 @@ def main():
     # run the randomised record
     results = []
     for cload in ("100p", "500p"):
-        edges = record(spice, vdd, card, cload, arguments.seed, arguments.steps)
+        edges = record(spice, vdd, card, cload, arguments.seed, arguments.steps, arguments.jobs)
         results += edges
         say(f"  {len(edges)} edges: worst undershoot {measure.worst(e['undershoot'] for e in edges) * 1e3:.1f} mV, "
             f"overshoot {measure.worst(e['overshoot'] for e in edges) * 1e3:.1f} mV, "

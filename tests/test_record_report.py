@@ -7,11 +7,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "record_report.py"
 
+HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+          "|---|---|---|---|---|---|---|---|\n")
+AGREEMENT = "| model against transistors: undershoot | at most 20 | 8.84 | % | tt | 8.84 | 8.84 | met on the schematic |\n"
+UNDER = ("| 2 on the model: worst undershoot over the randomised load-step record | at most 150 | 98.46 | mV | tt "
+         "| 98.46 | 98.46 | met on the schematic |\n")
+OVER = ("| 2 on the model: worst overshoot over the randomised load-step record | at most 150 | 154.73 | mV | tt "
+        "| 154.73 | 154.73 | missed on the schematic |\n")
 
-def write_run(folder, corner, text):
-    log = folder / corner / "spec" / "model" / f"{corner}_steps_100.0" / "command.log"
-    log.parent.mkdir(parents=True)
-    log.write_text(text)
+
+def write_run(folder, corner, table, log="record_edges = 100000\n"):
+    run = folder / corner / "spec" / "model" / f"{corner}_record_only_1.0_steps_50000.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log)
+    (folder / corner / "spec" / "table.md").write_text(table)
 
 
 def run(folder, output):
@@ -19,31 +28,54 @@ def run(folder, output):
                            "--output", str(output)], capture_output=True, text=True, cwd=ROOT)
 
 
-GOOD = "record_undershoot_mv = 98.46\nrecord_overshoot_mv = 154.73\nrecord_boost_late_ns = 0.000\nrecord_edges = 4000\n"
-
-
-def test_marks_misses_against_the_limits(tmp_path):
-    write_run(tmp_path, "tt", GOOD)
-    write_run(tmp_path, "ff_hot", GOOD.replace("154.73", "99.5").replace("0.000", "6.259"))
+def test_copies_signoffs_rows_and_verdicts(tmp_path):
+    write_run(tmp_path, "tt", HEADER + AGREEMENT + UNDER + OVER)
+    write_run(tmp_path, "ff_hot", HEADER + UNDER.replace("| tt", "| ff_hot") + OVER)
     page = tmp_path / "record.md"
     done = run(tmp_path, page)
     assert done.returncode == 0, done.stderr
     text = page.read_text()
-    assert "| worst undershoot (mV) | at most 150 mV (model_record_undershoot) | 98.46 | 98.46 |" in text
-    assert "| worst overshoot (mV) | at most 150 mV (model_record_overshoot) | **154.73 MISS** | 99.5 |" in text
-    assert "| 0 | **6.259 MISS** |" in text
+    assert ("| tt | 2 on the model: worst overshoot over the randomised load-step record | at most 150 mV | "
+            "154.73 mV | tt | missed on the schematic |") in text
+    assert "| ff_hot | 2 on the model: worst undershoot" in text
+    assert "model against transistors" not in text
+    assert "| tt_record_only_1.0_steps_50000.0 | 100000 |" in text
+    assert "Every corner gave its figures." in text
 
 
-def test_garbled_log_fails(tmp_path):
-    write_run(tmp_path, "tt", GOOD)
-    write_run(tmp_path, "ff_hot", "record_undershoot_mv = 98.46\nrecord_overshoot_mv = n/a\n")
+def test_garbled_table_fails(tmp_path):
+    write_run(tmp_path, "tt", HEADER + UNDER)
+    write_run(tmp_path, "ff_hot", HEADER + "| 2 on the model: randomised | at most 150 | n/a |\n")
     page = tmp_path / "record.md"
     done = run(tmp_path, page)
     assert done.returncode == 1
-    assert "ff_hot: no record_overshoot_mv" in page.read_text()
+    assert "unreadable line" in page.read_text()
+
+
+def test_run_without_edge_count_fails(tmp_path):
+    write_run(tmp_path, "tt", HEADER + UNDER)
+    write_run(tmp_path, "ff_hot", HEADER + UNDER, log="model fit failed: ngspice timed out\n")
+    page = tmp_path / "record.md"
+    done = run(tmp_path, page)
+    assert done.returncode == 1
+    assert "no record_edges" in page.read_text()
 
 
 def test_missing_corner_fails(tmp_path):
-    write_run(tmp_path, "tt", GOOD)
+    write_run(tmp_path, "tt", HEADER + UNDER)
     done = run(tmp_path, tmp_path / "record.md")
     assert done.returncode == 1
+
+
+def test_names_no_path_of_the_checkout(tmp_path):
+    runs = ROOT / "build" / "test_record_report"
+    subprocess.run(["rm", "-rf", str(runs)], check=True)
+    write_run(runs, "tt", HEADER + UNDER)
+    write_run(runs, "ff_hot", HEADER + UNDER, log="model fit failed: ngspice timed out on "
+              f"{runs}/ff_hot/spec/model/x/record_100p.sp\n")
+    page = tmp_path / "record.md"
+    run(runs, page)
+    subprocess.run(["rm", "-rf", str(runs)], check=True)
+    text = page.read_text()
+    assert str(ROOT) not in text
+    assert "build/test_record_report/ff_hot" in text

@@ -379,3 +379,29 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   gate down); the model follows within 1.4 and 15.7 %.
 - Failed: the model's random record stopped with "timestep too small" at 7.8 us, so the rows would fail for
   want of a figure rather than on one. The fault stays unbuilt until the record runs through such a circuit.
+
+### The model took the boost's current from a one-nanosecond spike
+- Seen: the model bench at ff_hot with the limiter and its replica both at a quarter of their width: the
+  fitted boost current was 309.5 uA, against 134 uA that the held firing carries 1 ns after its start; the
+  fit then set the limiter's overdrive to its floor (0.11 V) to make the current fall away. The same spike is
+  in the circuit as built (391 uA peak against 293 uA 2 ns later at ff_hot, 1.62 V).
+- Cause: model/fit.py took the boost's current with the bucket full as the largest sample of the held
+  firing; the switch's first nanosecond adds a short spike as LS's charge goes into GATE.
+- Fix: the current is fitted with the overdrive and the feed resistor (a third axis of the grid, 0.3 to 1.1
+  of the peak). Model bench (signoff sim, this circuit): agreement went from 8.8 / 5.4 / 18.8 % (tt /
+  ss_cold / ff_hot, CI run of 1c8505b) to 3.9 / 7.4 / 9.0 %, and at ff_hot, 1.62 V from 9.0 to 5.3 %. With
+  the boost's current now smaller than its spike but lasting, the record's worst overshoot rose from 154.7
+  to 161.4 mV at tt and from 195.1 to 213.6 mV at ff_hot (listed, model_record_overshoot).
+
+### The model's planted fault: the limiter and its replica at a quarter of their width
+- Built: tests/faults/boost_limiter_quarter.patch sets the limiter and its replica to fingers of 1.25 um in
+  place of 5 um, in the netlist and the layout, so the CCN share stays at 0.9 and the record runs through.
+- Run (model bench, signoff sim on a patched copy): the fitted boost current falls from 391.7 to 125.6 uA at
+  tt and from 414.7 to 154.7 uA at ff_hot; the transistors' 0 -> 10 mA step undershoots 131.4 mV at tt and
+  182.0 mV at ff_hot (100 pF; 98.5 and 109.9 mV as built), the model 99.7 and 124.0 mV: model_agreement
+  fails at 24.1 % (tt) and 32.8 % (ff_hot). The record's worst undershoot rose to 140.0 mV at ff_hot, inside
+  its 150 mV.
+- What it shows: with a third of the current, the transistors' firing lifts the gate more slowly than the
+  model's bucket law, fitted on a gate held by a source, predicts; the model is good for the circuit as
+  built (3.9 to 9.0 % over the three corners, 5.3 % at ff_hot, 1.62 V) and the agreement row is the one that sees a boost too weak for it.
+
