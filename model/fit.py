@@ -29,7 +29,8 @@ class FitError(Exception):
 
 
 def say(text):
-    print(text, flush=True)
+    sys.stdout.write(f"{text}\n")   # one write a line: the record's runs report from several threads
+    sys.stdout.flush()
 
 
 # --- ngspice
@@ -375,6 +376,26 @@ def comparator_model_delay(tau, rate, params, stop=60e-9):
     return stop
 
 
+def fit_bucket(t, current, start, stop, peak, c_bucket=15e-12, step=0.5e-9):
+    """Bucket law fitted to a held firing from start to stop: I = I_full ((V_ov - drop) / V_ov)^2, the drop on
+    c_bucket fed through R_bk; a grid over I_full (0.3 to 1.1 of the peak), V_ov and R_bk. The current is
+    fitted, not taken at its peak, since the switch's first nanosecond adds a short spike.
+    Returns (I_full, V_ov, R_bk, rms error over I_full)."""
+    first, last = np.argmax(t >= start), np.argmax(t >= stop)
+    grid = np.arange(0, t[last] - t[first], step)
+    target = np.interp(grid, t[first:last] - t[first], current[first:last])
+    i_full, v_ov, r_bk = np.meshgrid(np.arange(0.3, 1.101, 0.05) * peak, np.arange(0.05, 1.0, 0.01),
+                                     np.arange(1e3, 12e3, 100.0), indexing="ij")
+    drop, cost = np.zeros_like(v_ov), np.zeros_like(v_ov)
+    for value in target:
+        law = i_full * (np.maximum(v_ov - drop, 0.0) / v_ov) ** 2
+        cost += (law - value) ** 2
+        drop += step * (law - drop / r_bk) / c_bucket
+    k = np.unravel_index(np.argmin(cost), cost.shape)
+    return (float(i_full[k]), float(v_ov[k]), float(r_bk[k]),
+            math.sqrt(float(cost[k]) / len(target)) / float(i_full[k]))
+
+
 def fit_undershoot_path(spice, vdd, gate, ccn):
     say("comparator, trim_dac, ref_divider, boost: slow trip, 8 mV/ns edge, a held firing")
     rate, hold = 8e6, 400e-9
@@ -454,23 +475,7 @@ wrdata path.txt v(vout) ig ic v(comp_n)
         cost += (k_share * lagged - wanted) ** 2
     tau_share = float(taus[int(np.argmin(cost))])
 
-    # bucket law: grid over the limiter's current with the bucket full, its overdrive and the feed resistor;
-    # the current is fitted, not taken at its peak, since the switch's first nanosecond adds a short spike
-    start = np.argmax(t >= t_on)
-    stop = np.argmax(t >= t3)
-    step = 0.5e-9
-    grid = np.arange(0, t[stop] - t[start], step)
-    target = np.interp(grid, t[start:stop] - t[start], ig[start:stop])
-    i_full, v_ov, r_bk = np.meshgrid(np.arange(0.3, 1.101, 0.05) * peak, np.arange(0.05, 1.0, 0.01),
-                                     np.arange(1e3, 12e3, 100.0), indexing="ij")
-    drop, cost = np.zeros_like(v_ov), np.zeros_like(v_ov)
-    for value in target:
-        current = i_full * (np.maximum(v_ov - drop, 0.0) / v_ov) ** 2
-        cost += (current - value) ** 2
-        drop += step * (current - drop / r_bk) / 15e-12
-    k = np.unravel_index(np.argmin(cost), cost.shape)
-    i_full, v_ov, r_bk = float(i_full[k]), float(v_ov[k]), float(r_bk[k])
-    rms = math.sqrt(float(cost[k]) / len(target)) / i_full
+    i_full, v_ov, r_bk, rms = fit_bucket(t, ig, t_on, t3, peak)
 
     params = dict(v_lin=5e-3, a_2=3.0)
     low, high = 0.05e-9, 20e-9
@@ -649,11 +654,16 @@ write {name}.raw v(vout) v(ibst)
     return measure.edges(t, vout, boost, starts, stop)
 
 
+def record_chunks(steps):
+    """Edges in each run of a record of steps edges."""
+    if steps < 1:
+        raise FitError("the record has no edges")
+    return [min(RECORD_CHUNK, steps - first) for first in range(0, steps, RECORD_CHUNK)]
+
+
 def record(spice, vdd, card, cload, seed, steps, jobs=1):
     """The record at one load capacitance, in runs of RECORD_CHUNK edges; run k draws from seed + k."""
-    sizes = [min(RECORD_CHUNK, steps - first) for first in range(0, steps, RECORD_CHUNK)]
-    if not sizes:
-        raise FitError("the record has no edges")
+    sizes = record_chunks(steps)
     names = [f"record_{cload}" if len(sizes) == 1 else f"record_{cload}_{k:03d}" for k in range(len(sizes))]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs = [pool.submit(record_run, spice, vdd, card, cload, seed + k, size, name)

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "record_report.py"
 
@@ -29,8 +31,9 @@ def run(folder, output):
 
 
 def test_copies_signoffs_rows_and_verdicts(tmp_path):
-    write_run(tmp_path, "tt", HEADER + AGREEMENT + UNDER + OVER)
-    write_run(tmp_path, "ff_hot", HEADER + UNDER.replace("| tt", "| ff_hot") + OVER)
+    low = UNDER.replace("record |", "record, 1.62 V |").replace("| tt |", "| {} vdd=1.62 |")
+    write_run(tmp_path, "tt", HEADER + AGREEMENT + UNDER + OVER + low.format("tt"))
+    write_run(tmp_path, "ff_hot", HEADER + UNDER.replace("| tt", "| ff_hot") + OVER + low.format("ff_hot"))
     page = tmp_path / "record.md"
     done = run(tmp_path, page)
     assert done.returncode == 0, done.stderr
@@ -40,25 +43,23 @@ def test_copies_signoffs_rows_and_verdicts(tmp_path):
     assert "| ff_hot | 2 on the model: worst undershoot" in text
     assert "model against transistors" not in text
     assert "| tt_record_only_1.0_steps_50000.0 | 100000 |" in text
+    assert "| tt | 2 on the model: worst undershoot over the randomised load-step record, 1.62 V" not in text
+    assert "| ff_hot | 2 on the model: worst undershoot over the randomised load-step record, 1.62 V" in text
     assert "Every corner gave its figures." in text
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("table, log, says", [
+    (HEADER + "| 2 on the model: randomised | at most 150 | n/a |\n", "record_edges = 100000\n", "unreadable line"),
+    (HEADER + UNDER, "model fit failed: ngspice timed out\n", "no record_edges"),
+    (HEADER + AGREEMENT, "record_edges = 100000\n", "judges no row of the randomised record"),
+])
+def test_unreadable_run_fails(tmp_path, table, log, says):
     write_run(tmp_path, "tt", HEADER + UNDER)
-    write_run(tmp_path, "ff_hot", HEADER + "| 2 on the model: randomised | at most 150 | n/a |\n")
+    write_run(tmp_path, "ff_hot", table, log=log)
     page = tmp_path / "record.md"
     done = run(tmp_path, page)
     assert done.returncode == 1
-    assert "unreadable line" in page.read_text()
-
-
-def test_run_without_edge_count_fails(tmp_path):
-    write_run(tmp_path, "tt", HEADER + UNDER)
-    write_run(tmp_path, "ff_hot", HEADER + UNDER, log="model fit failed: ngspice timed out\n")
-    page = tmp_path / "record.md"
-    done = run(tmp_path, page)
-    assert done.returncode == 1
-    assert "no record_edges" in page.read_text()
+    assert says in page.read_text()
 
 
 def test_missing_corner_fails(tmp_path):

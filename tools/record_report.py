@@ -21,8 +21,9 @@ def relative(text):
     return str(text).replace(f"{ROOT}/", "").replace(str(ROOT), ".")
 
 
-def record_rows(table):
-    """Rows of a signoff spec/table.md that judge the randomised record, each a dict of its columns."""
+def record_rows(table, low_supply):
+    """Rows of a signoff spec/table.md that judge the randomised record, each a dict of its columns; rows
+    judged at a set supply (vdd= in Where) only where low_supply is true."""
     lines = [line for line in table.read_text().splitlines() if line.strip()]
     if not lines or [cell.strip() for cell in lines[0].strip("|").split("|")] != COLUMNS:
         raise ReportError(f"{relative(table)} has no signoff table header")
@@ -32,7 +33,7 @@ def record_rows(table):
         if len(cells) != len(COLUMNS):
             raise ReportError(f"{relative(table)}: unreadable line {line!r}")
         row = dict(zip(COLUMNS, cells))
-        if "randomised" in row["Row"]:
+        if "randomised" in row["Row"] and (low_supply or "vdd=" not in row["Where"]):
             rows.append(row)
     if not rows:
         raise ReportError(f"{relative(table)} judges no row of the randomised record")
@@ -58,6 +59,8 @@ def main():
     parser.add_argument("runs", type=Path, help="folder with one signoff sim folder a corner")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     parser.add_argument("--output", type=Path, default=Path("doc/record.md"))
+    parser.add_argument("--low-supply", nargs="*", default=["ff_hot"],
+                        help="corners whose rows at a set supply are kept (the specification's low-supply rows)")
     arguments = parser.parse_args()
 
     # signoff's own table and the edge count of each corner's runs
@@ -65,7 +68,8 @@ def main():
     for corner in arguments.corners:
         folder = arguments.runs / corner
         try:
-            tables[corner] = (record_rows(folder / "spec" / "table.md"), edge_counts(folder))
+            tables[corner] = (record_rows(folder / "spec" / "table.md", corner in arguments.low_supply),
+                              edge_counts(folder))
         except (OSError, ReportError) as error:
             failed.append(f"{corner}: {relative(error)}")
             continue
@@ -82,7 +86,9 @@ def main():
              "extracted) and runs a random record of load edges between 0 and 10 mA, with 100 ns edges and dwell "
              "times from 100 ns to 20 us, bursts included, half of them at 100 pF and half at 500 pF, in runs of "
              "2000 edges that each start settled. Each figure uses load_step's definitions. The rows, limits, "
-             "figures and verdicts are signoff's own, copied from each run's spec/table.md.", "",
+             "figures and verdicts are signoff's own, copied from each run's spec/table.md. signoff sim --corner runs "
+             "the rows set at ff_hot, 1.62 V at each corner it is given; this page keeps them at ff_hot alone, where "
+             "the specification sets them.", "",
              "| corner | row | limit | worst | where | status |",
              "|---|---|---|---|---|---|"]
     for corner, (rows, _) in tables.items():
