@@ -2,13 +2,14 @@ Design review
 =============
 
 This is the one table of kalm-rail's design reviews: the review of the plan (DR1-DR10), the cases from its
-second reading (S1-S4) and the review of the first circuit (CR1-CR6). Each finding has its failing case,
+second reading (S1-S4), the review of the first circuit (CR1-CR6), the review of the drawn circuit (CR7-CR11)
+and the review of the fast paths' second revision before design (FR1-FR5). Each finding has its failing case,
 its severity, the fix or the reason for none, the run or row that covers it, and its latest figure.
 
 Severity: **high**, a row of the specification fails or the part misbehaves in use; **medium**, a row's
 margin or a project row (the design's own budget) fails; **low**, a measurement or bookkeeping fault.
 
-Figures come from the CI run named at the foot of this page: drawn blocks (pass_array, trim_dac, boost,
+Figures come from the CI run named at the foot of this page, unless the line names another run: drawn blocks (pass_array, trim_dac, boost,
 comparator) extracted, the others schematic with estimated wire loads. A finding whose figure misses is
 listed in signoff/pending.
 
@@ -142,6 +143,66 @@ listed in signoff/pending.
      - Rz 31 kOhm and 5 pF from OUT1 to VIN; the high-supply row locked
      - loop_ac: r3_phase_margin_high_supply, r3_phase_margin
      - 54.8 deg at ss_cold 1.98 V, 100 uA, 100 pF (met)
+   * - CR7
+     - Repeated 0 -> 10 mA pulses 300 ns to 1 us apart pile up the boost's lifts: the output peaks far above row 2 (ff, 1.62 V, 105 C)
+     - high
+     - Not built: the fast paths of the architecture's second revision (a tapered boost with no bucket, the overshoot comparator, the cut and its VOUT sink)
+     - load_step bursts (not built); the model's record: model_record_overshoot, model_record_overshoot_low_supply
+     - No burst bench yet; on the model, 2000 random edges at each of 100 and 500 pF overshoot 161.4 mV at tt, 213.6 mV at ff_hot and 197.0 mV at ff_hot 1.62 V (listed)
+   * - CR8
+     - A supply dip to 1.2 V after calibration fires the boost and puts up to 1.25 V on the core, then fires it again after recovery
+     - high
+     - Not built: the cut and its VOUT sink (second revision)
+     - line_step with the dip (not built)
+     - No run of the dip yet
+   * - CR9
+     - No bench or model comparison could see CR7: load_step's edges are 20 us apart, the model is compared on undershoot only
+     - medium
+     - In part: the model's record now runs at ff_hot, 1.62 V (the locked low-supply rows); bursts in load_step and the model's overshoot comparison are not built
+     - model: model_agreement_low_supply, model_record_*_low_supply
+     - Agreement 5.3 % at ff_hot 1.62 V (met); record overshoot 197.0 mV there (listed)
+   * - CR10
+     - Row 2 has 2.2 mV of margin at ff, 1.62 V, 100 pF
+     - medium
+     - Not built: the fast paths of the second revision; the 120 mV project rows are not written yet
+     - load_step: r2 rows
+     - Overshoot 147.76 mV at ff_hot 1.62 V, 100 pF (met against 150 mV, not against 120 mV)
+   * - CR11
+     - The gate winds below its no-load level after the falling edge
+     - medium
+     - Not built: the cut's floor and the VOUT sink; no row on gate_windup_dn_mv yet
+     - load_step: gate_windup_dn_mv
+     - 10.4 mV at ff_hot, 10.9 mV at ff_hot 1.62 V (100 pF, signoff sim of load_step on 8debc8a; no row binds it yet)
+   * - FR1
+     - A cut that conducts while the output is high drives the gate to VSS and the boost then fires
+     - high
+     - Plan: the cut stops at the no-load gate level, CCN follows its actual current, a current-limited VOUT sink of at least 125 uA
+     - load_step firings of both paths (not built)
+     - Not built
+   * - FR2
+     - Two copies of the present comparator break row 5 (about 64 uA against 60)
+     - high
+     - Plan: a low-current overshoot comparator of its own, the overshoot path within 6 uA at rest, 15 ns budget
+     - iq with each path's share (not built)
+     - Not built
+   * - FR3
+     - The release rule had no usable branch: bang-bang undershoots, a fast tapered path closes a 36 MHz loop with 0-15 deg
+     - high
+     - Plan: the tapered branch with a bench breaking it at the window's edge (at least 45 deg)
+     - fast-path stability bench (not built)
+     - Not built
+   * - FR4
+     - Recovery within 1 us is out of reach at both edges
+     - medium
+     - Plan: the VOUT sink; recovery within 2 us at every corner, 1 us as the aim
+     - entry_up_ns and entry_dn_ns rows (not built)
+     - Not built
+   * - FR5
+     - An offset threshold from NB times a resistor fills the whole 1.030-1.060 V window over res_high_po's spread
+     - high
+     - Plan: I from VREF across a matched res_high_po, or a compensated VSNS divider
+     - V_OS over corners, rc crossings and 20 samples (not built)
+     - Not built
 
 Figures from the clean-clone `.ci/run` on commit 0282257 (2026-12-25): `signoff run signoff/kalm_rail.toml`,
 SIGNOFF OPEN in 866 s, and `signoff run signoff/undershoot.toml` (comp_trigger_delay among its rows),

@@ -269,6 +269,12 @@ def test_wrong_kit(tmp_path, monkeypatch):
         gmid.run_sweep("nfet_01v8", "tt", tmp_path / "out")
 
 
+def test_kit_root_unset(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(GmidError, match="PDK_ROOT is not set"):
+        gmid.run_sweep("nfet_01v8", "tt", tmp_path / "out")
+
+
 def test_ngspice_failure_writes_no_table(tmp_path):
     """A corner the library has no section for: ngspice stops with an error; no table may appear, and
     a table left by an earlier run is removed rather than left looking current."""

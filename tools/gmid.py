@@ -98,7 +98,9 @@ CORNERS = {
 
 def pdk_lib():
     """The combined sky130 model library under $PDK_ROOT; an error if it is not there."""
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GmidError("PDK_ROOT is not set")
     lib = Path(root) / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.is_file():
         raise GmidError(f"model library not found: {lib} (is PDK_ROOT={root} right?)")

@@ -51,9 +51,9 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 0282257 (2026-12-25; exit 0, pytest 51 passed,
-SIGNOFF OPEN and SIGNOFF PASS); the run of 3701c97, the same circuit with the logic's benches added, gave
-the same figures. Every bench
+Figures from the clean-clone run of `.ci/run` on commit c17eb70 (2026-12-25; exit 0, pytest 72 passed,
+SIGNOFF OPEN and SIGNOFF PASS); every transistor figure equals that of the runs of 0282257 and 3701c97 on
+the same circuit. Every bench
 simulated pass_array, trim_dac, boost and comparator as extracted by Magic from their layouts (the run
 folders' cells.spice) and the other five blocks as schematics with estimated wire loads, although
 signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over
@@ -100,11 +100,9 @@ The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (t
 the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
 samples a corner ran on the present circuit); the design review's
 findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
-is in doc/design-notes.md, and the datasheet is doc/datasheet.md. Not built yet, and on signoff/pending: the
-planted circuit fault that must move a figure of the model; make record's 10^5-edge decks time out
-(doc/record.md).
+is in doc/design-notes.md, and the datasheet is doc/datasheet.md.
 
-The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of 3701c97):
+The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of c17eb70, the same figures as 3701c97):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -122,17 +120,34 @@ leaves it out: with it the regulator draws about 52.6 uA.
 
 The Verilog-A model (model/kalm_rail.va) is fitted at each corner from short runs of the blocks, the drawn ones
 extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (clean-clone CI run of
-1c8505b):
+c17eb70; "1.62 V" is ff_hot at the low end of the supply):
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 8.84 % | 5.35 % | 18.81 % | met |
-| 2 on the model: worst undershoot over the record | at most 150 mV | 98.46 mV | 82.53 mV | 109.63 mV | met |
-| 2 on the model: worst overshoot over the record | at most 150 mV | 154.73 mV | 99.43 mV | 195.07 mV | missed, listed |
-| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 6.26 ns | missed, listed |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.62 V | Status |
+|---|---|---|---|---|---|---|
+| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 3.92 % | 7.37 % | 9.00 % | 5.31 % | met |
+| 2 on the model: worst undershoot over the record | at most 150 mV | 98.04 mV | 83.09 mV | 122.19 mV | 127.15 mV | met |
+| 2 on the model: worst overshoot over the record | at most 150 mV | 161.41 mV | 97.77 mV | 213.64 mV | 197.02 mV | missed, listed |
+| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 37.03 ns | 29.93 ns | missed, listed |
 
 The overshoot comes from bursts of short steps, whose boost lifts pile up; replayed on the transistors the
-worst burst at tt peaked at 1.156 V, so it is the circuit's (doc/design-notes.md).
+worst burst at tt peaked at 1.156 V, so it is the circuit's (doc/design-notes.md). `make record` runs the same
+model over 10^5 edges at each corner in runs of 2000 edges (doc/record.md, model only, on 8debc8a): undershoot
+at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot up to 226.5 mV at ff_hot, and boost conduction after
+recovery of 36.5 ns at tt and 540.7 ns at ff_hot summed over the 10^5 edges; it took about 13 minutes on 8
+cores.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; the row named must fail
+there and pass here.
+
+| fault | the slip | caught by |
+|---|---|---|
+| pass_row_missing_via | the pass array's bottom row drawn without its drain vias | LVS of pass_array (signoff/undershoot.toml) |
+| sar_decide_old_sample | the search decides from the synchroniser's third flop | sar_bench_failures |
+| ea_cs_rz_short | the common-source stage's Rz typed at a tenth of its length | r3_phase_margin |
+| boost_limiter_quarter | the boost's limiter and its replica drawn at a quarter of their width | model_agreement: the fitted boost current falls to 32-37 %, and the model's step undershoots 99.7 / 124.0 mV against the transistors' 131.4 / 182.0 mV at tt / ff_hot (signoff sim on a patched copy) |
+
 ## Layout
 
 The undershoot path is drawn by `layout/*.tcl` (Magic with the kit's device generators; `make gds` writes
@@ -164,7 +179,7 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make gmid         # gm/ID, ID/W, gm/gds and fT tables of the kit devices at the three corners (build/gmid/)
     make model        # the Verilog-A model, compiled by OpenVAF (build/model)
-    make record       # the model's 10^5-edge load record at each corner (doc/record.md)
+    make record       # the model's 10^5-edge load record at each corner, in runs of 2000 edges (doc/record.md)
     make sar          # the trim logic's search bench and reset test in Icarus and Verilator (build/sar_bench)
     make flow         # the trim logic through OpenROAD on sky130hd, slow and fast corners (build/flow)
 
@@ -180,7 +195,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of deb5ea7 on 8 cores (17 minutes in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of c17eb70 on 8 cores (24 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and one circuit fault | 905 s, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 46 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1341 s (879 s the rows, 461 s the faults), SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 42 s, SIGNOFF PASS |

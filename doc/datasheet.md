@@ -81,7 +81,7 @@ load steps see no boost and the supply current stays at its calibrating level (s
 ## Electrical characteristics
 
 The figures come from the clean-clone CI run of commit 0282257 (`signoff run signoff/kalm_rail.toml`), except
-where a row names another run. Typical is tt, 1.80 V, 27 C. Min and max are taken over the three locked
+where a row names another run; the clean-clone CI run of c17eb70 gave each of them again. Typical is tt, 1.80 V, 27 C. Min and max are taken over the three locked
 corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
 row names, and the mismatch samples where it says so. Where a row spans several loads, its typical is the
 worst of them at tt. Rows marked "1.62 V" or "1.98 V" hold the corner's
@@ -147,12 +147,18 @@ ss_cold, 33 to 63 uA at tt and 38 to 183 uA at ff_hot over 200 mismatch samples 
 
 model/kalm_rail.va is a continuous-time Verilog-A model of the regulator (OpenVAF), fitted at each corner
 from short runs of the blocks, the drawn ones extracted. Against the transistors, its undershoot on the 0 to
-10 mA step differs by 8.8 % at tt, 5.4 % at ss_cold and 18.8 % at ff_hot. Over a random record of 2000 load
-edges at each of 100 and 500 pF (dwell 100 ns to 20 us, bursts included), it undershoots at most 109.6 mV and
-overshoots up to 195.1 mV at ff_hot (154.7 mV at tt, 99.4 mV at ss_cold): bursts of short steps stack the
-boost's lifts, which the transistors confirm (1.156 V peak on the worst tt burst). Keep load bursts at least a
-few microseconds apart where the overshoot matters. These figures come from the clean-clone CI run of
-1c8505b.
+10 mA step differs by 3.9 % at tt, 7.4 % at ss_cold, 9.0 % at ff_hot and 5.3 % at ff_hot, 1.62 V. Over a
+random record of 2000 load edges at each of 100 and 500 pF (dwell 100 ns to 20 us, bursts included), it
+undershoots at most 122.2 mV (127.2 mV at ff_hot, 1.62 V) and overshoots up to 213.6 mV at ff_hot (161.4 mV
+at tt, 97.8 mV at ss_cold, 197.0 mV at ff_hot, 1.62 V): bursts of short steps stack the boost's lifts, which
+the transistors confirm (1.156 V peak on the worst tt burst). At ff_hot the boost also conducts 37.0 ns in
+all after the output has recovered (29.9 ns at 1.62 V). Keep load bursts at least a few microseconds apart
+where the overshoot matters. These figures come from the clean-clone CI run of c17eb70.
+
+The long record, 10^5 edges at each corner in runs of 2000 (`make record`, doc/record.md, on 8debc8a, model
+only), gives the same picture: undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot 166.9 mV
+at tt, 107.6 mV at ss_cold and 226.5 mV at ff_hot, and boost conduction after recovery of 36.5 ns at tt,
+540.7 ns at ff_hot and 1009.8 ns at ff_hot, 1.62 V, summed over 10^5 edges.
 
 ### Line transient and noise
 
@@ -176,7 +182,7 @@ reference and bias sources noiseless apart from their source resistances.
 
 ### Trim logic
 
-These figures come from the logic's own benches in the clean-clone CI run of 3701c97 (signoff's sar_bench and
+These figures come from the logic's own benches in the clean-clone CI run of c17eb70, the same as in that of 3701c97 (signoff's sar_bench and
 sar_flow benches; `make sar` and `make flow` run them alone). No analog corner bears on them.
 
 | Parameter | Conditions | Figure | Unit |
@@ -290,8 +296,8 @@ The following rows are open in signoff/pending and are printed unmet by every si
 | Comparator delay and release with wiring | 4 ns | 4.6 to 6.1 ns | The same cause. |
 | Start-up peak with VREF 20 us late | 1050 mV | 1052.5 mV at ff_hot, 500 pF | Bring VREF up with VIN. |
 | 0 to 10 mA step during calibration | 150 mV | 164 to 296 mV | Hold the core idle until CAL_DONE. |
-| Overshoot over the model's random load record | 150 mV | 154.7 mV at tt, 195.1 mV at ff_hot | Bursts of short load steps stack the boost's lifts. Keep bursts a few microseconds apart. |
-| Boost conduction after recovery over the model's record | 0 ns | 6.3 ns at ff_hot | The transistor load steps meet 0 ns at every corner and crossing. |
+| Overshoot over the model's random load record | 150 mV | 161.4 mV at tt, 213.6 mV at ff_hot, 197.0 mV at ff_hot, 1.62 V | Bursts of short load steps stack the boost's lifts. Keep bursts a few microseconds apart. |
+| Boost conduction after recovery over the model's record | 0 ns | 37.0 ns at ff_hot, 29.9 ns at ff_hot, 1.62 V | The transistor load steps meet 0 ns at every corner and crossing. |
 
 At the crossings of the ranges (doc/crossings.md, run once outside CI on the same circuit), no run failed and
 the undershoot stays within 116.8 mV. There the boost fires twice at three more crossings, the comparator delay
@@ -324,11 +330,8 @@ Other limits that no row binds:
 
 ## What was not run
 
-- The model's long record, 10^5 load edges at each corner (make record), did not finish: its decks of 50000
-  edges timed out after 20 minutes at every corner (doc/record.md). The model bench runs 2000 edges at each
+- The model's long record (make record) runs outside CI; CI's model bench runs 2000 edges at each
   capacitance.
-- The planted circuit fault that must move a figure of the model is not built. The layout fault, the logic
-  fault and one circuit fault are planted.
 - Noise is an estimate from `.noise` at tt only. There is no periodic noise analysis, and the transient
   simulations carry no device noise.
 - The error amplifier, detector, bias and divider are not drawn. Their figures come from schematics with
@@ -343,6 +346,7 @@ Other limits that no row binds:
     signoff sim signoff/kalm_rail.toml line_step --corner tt --at tedge=1u,10u
     python3 tools/plots.py [RUN] --line-run build/signoff/kalm_rail.sim.line_step
     make mc                                       # the 200-sample mismatch record (doc/mismatch.md)
+    make record                                   # the model's 10^5-edge record at each corner (doc/record.md)
 
 RUN is a signoff folder holding spec/BENCH/RUN, by default build/signoff/kalm_rail (the curves here were made
 from the clean-clone CI run of 0282257). The line_step bench has no row, so `signoff run` does not run it: run
