@@ -67,10 +67,10 @@ module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
     parameter real tau_2 = 3.92e-9;      // second pole
 
     // boost
-    parameter real i_boost = 490e-6;     // limiter current with the bucket full
+    parameter real i_boost = 392e-6;     // limiter current with the bucket full (fitted, not the switch's spike)
     parameter real c_bk = 15e-12;        // bucket
-    parameter real r_bk = 5.7e3;         // bucket's feed from VIN
-    parameter real v_ov = 0.42;          // limiter's overdrive with the bucket full
+    parameter real r_bk = 6.3e3;         // bucket's feed from VIN
+    parameter real v_ov = 0.48;          // limiter's overdrive with the bucket full
     parameter real v_hr = 0.1;           // limiter's headroom scale above GATE
     parameter real k_share = 0.932;      // share of the boost current sunk from CCN
     parameter real tau_share = 0.2e-9;   // lag of that share (replica mirror)
