@@ -727,17 +727,20 @@ def main():
     (folder / "kalm_rail_fit.mod").write_text(card + "\n")
     say(f"model card written to {folder / 'kalm_rail_fit.mod'}")
 
-    # compare the 0 -> 10 mA step
-    errors = []
-    for cload in ("100p", "500p"):
-        model = model_step(spice, vdd, card, cload)
-        if arguments.skip_transistors:
-            say(f"model: undershoot {model:.1f} mV at {cload}F")
-            continue
-        transistors = transistor_step(spice, vdd, cload)
-        errors.append(measure.error_pct(model, transistors))
-        say(f"{cload}F: undershoot {model:.1f} mV on the model, {transistors:.1f} mV on transistors "
-            f"({errors[-1]:.1f} %)")
+    # compare the 0 -> 10 mA step; the two transistor runs go side by side, one ngspice thread each
+    errors, caps = [], ("100p", "500p")
+    models = {cload: model_step(spice, vdd, card, cload) for cload in caps}
+    if arguments.skip_transistors:
+        for cload in caps:
+            say(f"model: undershoot {models[cload]:.1f} mV at {cload}F")
+    else:
+        with ThreadPoolExecutor(max_workers=len(caps)) as pool:
+            runs = {cload: pool.submit(transistor_step, spice, vdd, cload) for cload in caps}
+            transistors = {cload: run.result() for cload, run in runs.items()}
+        for cload in caps:
+            errors.append(measure.error_pct(models[cload], transistors[cload]))
+            say(f"{cload}F: undershoot {models[cload]:.1f} mV on the model, {transistors[cload]:.1f} mV on "
+                f"transistors ({errors[-1]:.1f} %)")
     if errors:
         print(f"undershoot_err_pct = {measure.worst(errors):.2f}")
 
