@@ -9,9 +9,9 @@ its severity, the fix or the reason for none, the run or row that covers it, and
 Severity: **high**, a row of the specification fails or the part misbehaves in use; **medium**, a row's
 margin or a project row (the design's own budget) fails; **low**, a measurement or bookkeeping fault.
 
-Figures come from the CI run named at the foot of this page, unless the line names another run: drawn blocks (pass_array, trim_dac, boost,
-comparator) extracted, the others schematic with estimated wire loads. A finding whose figure misses is
-listed in signoff/pending.
+Figures come from the CI run named at the foot of this page, unless the line names another run: drawn
+blocks (pass_array, trim_dac, boost, comparator) extracted, the others schematic with estimated wire loads. A
+finding whose figure misses is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ listed in signoff/pending.
      - high
      - Not built: the fast paths of the architecture's second revision (a tapered boost with no bucket, the overshoot comparator, the cut and its VOUT sink)
      - load_step bursts (not built); the model's record: model_record_overshoot, model_record_overshoot_low_supply
-     - No burst bench yet; on the model, 2000 random edges at each of 100 and 500 pF overshoot 161.4 mV at tt, 213.6 mV at ff_hot and 197.0 mV at ff_hot 1.62 V (listed)
+     - No burst bench yet; on the model, 2000 random edges at each of 100 and 500 pF overshoot 161.4 mV at tt, 213.6 mV at ff_hot and 197.0 mV at ff_hot 1.62 V (listed; clean-clone CI run of c17eb70)
    * - CR8
      - A supply dip to 1.2 V after calibration fires the boost and puts up to 1.25 V on the core, then fires it again after recovery
      - high
@@ -160,7 +160,7 @@ listed in signoff/pending.
      - medium
      - In part: the model's record now runs at ff_hot, 1.62 V (the locked low-supply rows); bursts in load_step and the model's overshoot comparison are not built
      - model: model_agreement_low_supply, model_record_*_low_supply
-     - Agreement 5.3 % at ff_hot 1.62 V (met); record overshoot 197.0 mV there (listed)
+     - Agreement 5.3 % at ff_hot 1.62 V (met); record overshoot 197.0 mV there (listed; clean-clone CI run of c17eb70)
    * - CR10
      - Row 2 has 2.2 mV of margin at ff, 1.62 V, 100 pF
      - medium

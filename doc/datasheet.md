@@ -81,8 +81,8 @@ load steps see no boost and the supply current stays at its calibrating level (s
 ## Electrical characteristics
 
 The figures come from the clean-clone CI run of commit 0282257 (`signoff run signoff/kalm_rail.toml`), except
-where a row names another run; the clean-clone CI run of c17eb70 gave each of them again. Typical is tt, 1.80 V, 27 C. Min and max are taken over the three locked
-corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
+where a row names another run; the clean-clone CI run of c17eb70 gave each of them again. Typical is tt,
+1.80 V, 27 C. Min and max are taken over the three locked corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
 row names, and the mismatch samples where it says so. Where a row spans several loads, its typical is the
 worst of them at tt. Rows marked "1.62 V" or "1.98 V" hold the corner's
 process and temperature with the other end of the supply range.
@@ -182,8 +182,8 @@ reference and bias sources noiseless apart from their source resistances.
 
 ### Trim logic
 
-These figures come from the logic's own benches in the clean-clone CI run of c17eb70, the same as in that of 3701c97 (signoff's sar_bench and
-sar_flow benches; `make sar` and `make flow` run them alone). No analog corner bears on them.
+These figures come from the logic's own benches in the clean-clone CI run of c17eb70, the same as in that of
+3701c97 (signoff's sar_bench and sar_flow benches; `make sar` and `make flow` run them alone). No analog corner bears on them.
 
 | Parameter | Conditions | Figure | Unit |
 |---|---|---|---|

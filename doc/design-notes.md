@@ -383,7 +383,7 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
 ### The model took the boost's current from a one-nanosecond spike
 - Seen: the model bench at ff_hot with the limiter and its replica both at a quarter of their width: the
   fitted boost current was 309.5 uA, against 134 uA that the held firing carries 1 ns after its start; the
-  fit then set the limiter's overdrive to its floor (0.11 V) to make the current fall away. The same spike is
+  fit then set the limiter's overdrive near its floor (0.11 V against 0.10 V) to make the current fall away. The same spike is
   in the circuit as built (391 uA peak against 293 uA 2 ns later at ff_hot, 1.62 V).
 - Cause: model/fit.py took the boost's current with the bucket full as the largest sample of the held
   firing; the switch's first nanosecond adds a short spike as LS's charge goes into GATE.
@@ -398,10 +398,11 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   place of 5 um, in the netlist and the layout, so the CCN share stays at 0.9 and the record runs through.
 - Run (model bench, signoff sim on a patched copy): the fitted boost current falls from 391.7 to 125.6 uA at
   tt and from 414.7 to 154.7 uA at ff_hot; the transistors' 0 -> 10 mA step undershoots 131.4 mV at tt and
-  182.0 mV at ff_hot (100 pF; 98.5 and 109.9 mV as built), the model 99.7 and 124.0 mV: model_agreement
+  182.0 mV at ff_hot (100 pF; 93.1 and 109.9 mV as built), the model 99.7 and 124.0 mV: model_agreement
   fails at 24.1 % (tt) and 32.8 % (ff_hot). The record's worst undershoot rose to 140.0 mV at ff_hot, inside
   its 150 mV.
 - What it shows: with a third of the current, the transistors' firing lifts the gate more slowly than the
   model's bucket law, fitted on a gate held by a source, predicts; the model is good for the circuit as
-  built (3.9 to 9.0 % over the three corners, 5.3 % at ff_hot, 1.62 V) and the agreement row is the one that sees a boost too weak for it.
+  built (3.9 to 9.0 % over the three corners, 5.3 % at ff_hot, 1.62 V) and the agreement row is the one
+  that sees a boost too weak for it.
 
