@@ -146,7 +146,7 @@ there and pass here.
 | pass_row_missing_via | the pass array's bottom row drawn without its drain vias | LVS of pass_array (signoff/undershoot.toml) |
 | sar_decide_old_sample | the search decides from the synchroniser's third flop | sar_bench_failures |
 | ea_cs_rz_short | the common-source stage's Rz typed at a tenth of its length | r3_phase_margin |
-| boost_limiter_quarter | the boost's limiter and its replica drawn at a quarter of their width | model_agreement: the fitted boost current falls to 32-37 %, and the model's step undershoots 99.7 / 124.0 mV against the transistors' 131.4 / 182.0 mV at tt / ff_hot (signoff sim on a patched copy) |
+| boost_limiter_quarter | the boost's limiter and its replica drawn at a quarter of their width | model_agreement_low_supply: the fitted boost current falls to 32-37 %, and at ff_hot, 1.62 V the model's step undershoots 128.9 mV against the transistors' 178.0 mV (27.6 %); at tt and ff_hot, 1.98 V model_agreement fails too, at 24.1 and 32.8 % (signoff sim on a patched copy) |
 
 ## Layout
 

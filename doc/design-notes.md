@@ -399,8 +399,11 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
 - Run (model bench, signoff sim on a patched copy): the fitted boost current falls from 391.7 to 125.6 uA at
   tt and from 414.7 to 154.7 uA at ff_hot; the transistors' 0 -> 10 mA step undershoots 131.4 mV at tt and
   182.0 mV at ff_hot (100 pF; 93.1 and 109.9 mV as built), the model 99.7 and 124.0 mV: model_agreement
-  fails at 24.1 % (tt) and 32.8 % (ff_hot). The record's worst undershoot rose to 140.0 mV at ff_hot, inside
-  its 150 mV.
+  fails at 24.1 % (tt) and 32.8 % (ff_hot), and at ff_hot, 1.62 V at 27.6 % (178.0 against 128.9 mV). The
+  record's worst undershoot rose to 140.0 mV at ff_hot, inside its 150 mV.
+- The fault is aimed at model_agreement_low_supply, one run at ff_hot, 1.62 V: aimed at model_agreement, its
+  three corners ran in two rounds in the patched copy and the faults took 340-498 s of CI (clean-clone runs
+  of c17eb70, 38a00f8 and 2f520a7; the last came to 29.8 minutes in all).
 - What it shows: with a third of the current, the transistors' firing lifts the gate more slowly than the
   model's bucket law, fitted on a gate held by a source, predicts; the model is good for the circuit as
   built (3.9 to 9.0 % over the three corners, 5.3 % at ff_hot, 1.62 V) and the agreement row is the one
