@@ -53,7 +53,8 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 Figures from the clean-clone run of `.ci/run` on commit c17eb70 (2026-12-25; exit 0, pytest 72 passed,
 SIGNOFF OPEN and SIGNOFF PASS); every transistor figure equals that of the runs of 0282257 and 3701c97 on
-the same circuit, and the run of 38a00f8 (pytest 73 passed) gave the same table again. Every bench
+the same circuit, and the runs of 38a00f8, 2f520a7 and ad362ac (pytest 73 passed) gave the same table
+again. Every bench
 simulated pass_array, trim_dac, boost and comparator as extracted by Magic from their layouts (the run
 folders' cells.spice) and the other five blocks as schematics with estimated wire loads, although
 signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over
@@ -195,7 +196,7 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of 38a00f8 on 8 cores (22 minutes in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of ad362ac on 8 cores (25 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1236 s (896 s the rows, 340 s the faults), SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 40 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1393 s (1205 s the rows, 187 s the faults; the rows took 896-1205 s over four runs of the same commits), SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 44 s, SIGNOFF PASS |
