@@ -198,5 +198,5 @@ its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is 
 
 | configuration | what it signs off | wall time, clean-clone run of ad362ac on 8 cores (25 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1393 s (1205 s the rows, 187 s the faults; the rows took 896-1205 s over four runs of the same commits), SIGNOFF OPEN |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1393 s (1205 s the rows, 187 s the faults; the rows took 879-1205 s over the five clean-clone runs of this circuit in this session), SIGNOFF OPEN |
 | signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 44 s, SIGNOFF PASS |
