@@ -3,6 +3,9 @@ ROOT := $(CURDIR)
 PYTHON ?= python3
 export ROOT
 
+# Keep the default goal on all: the first rule of mk/cosim.mk would take it
+.DEFAULT_GOAL := all
+
 include mk/cosim.mk
 include mk/layout.mk
 include mk/sweeps.mk

@@ -2,10 +2,12 @@
 
 SWEEP_JOBS ?= 2
 SWEEP_OUT ?= build/sweeps
-SWEEP_LIMITS := signoff/kalm_rail.toml
 CROSSINGS_CONFIG := signoff/sweeps/crossings.toml
 MISMATCH_CONFIG := signoff/sweeps/mismatch.toml
-SWEEP_SOURCES = $(wildcard ip/*.sp benches/*.sp benches/inc/*.sp rtl/*.sv layout/*.tcl signoff/kalm_rail.toml signoff/sweeps/*.toml)
+CROSSINGS_REPORT ?= doc/crossings.md
+MISMATCH_REPORT ?= doc/mismatch.md
+SWEEP_SOURCES = $(wildcard ip/*.sp benches/*.sp benches/inc/*.sp rtl/*.sv layout/*.tcl signoff/kalm_rail*.toml \
+    signoff/kalm_rail/*.toml signoff/sweeps/*.toml)
 
 # crossings of the ranges, each a [[corner]] of the crossings configuration
 CROSSINGS := ss_cold ss_cold_1v98 ff_hot_1v62 ss_hot_1v98 ss_hot_1v62 ff_cold_1v62 ff_cold_1v98 \
@@ -17,11 +19,14 @@ CROSSING_RUNS := load_step+cload-100p load_step+cload-500p load_step+cload-500p+
     startup+iload-0 startup+iload-10m trip \
     loop_ac+iload-0+cload-100p loop_ac+iload-100u+cload-100p loop_ac+iload-10m+cload-100p \
     loop_ac+iload-0+cload-500p loop_ac+iload-100u+cload-500p loop_ac+iload-10m+cload-500p \
-    psr+cload-100p psr+cload-500p dc_load iq comp_delay detector
+    psr+cload-100p psr+cload-500p dc_load iq comp_delay
 
 MC_SAMPLES ?= 200
 MC_BENCHES ?= dc_load trip
 MC_CORNERS ?= tt ss_cold ff_hot
+
+# the command as given, with the lists that it narrowed
+given = $(if $(filter command line,$(origin $(1))), $(1)='$($(1))')
 
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach run,$(CROSSING_RUNS),$(SWEEP_OUT)/crossings/$(corner)/$(run).log))
 MC_LOGS := $(foreach bench,$(MC_BENCHES),$(foreach corner,$(MC_CORNERS),$(SWEEP_OUT)/mismatch/$(corner)/$(bench).log))
@@ -32,15 +37,16 @@ sweep_source = { date -u +%Y-%m-%dT%H:%M:%SZ; git log -1 --format=%h; git status
 
 .PHONY: crossings crossing-runs mc mc-runs
 
-# every block's shortest bench at each crossing, then doc/crossings.md
+# every block's shortest bench at each crossing, then signoff's tables collected in doc/crossings.md
 crossings: cosim gds
 	rm -rf $(SWEEP_OUT)/crossings
 	mkdir -p $(SWEEP_OUT)/crossings
 	@$(call sweep_source,$(SWEEP_OUT)/crossings,start)
 	$(MAKE) --no-print-directory -j$(SWEEP_JOBS) crossing-runs
 	@$(call sweep_source,$(SWEEP_OUT)/crossings,end)
-	$(PYTHON) tools/sweep_report.py crossings --config $(CROSSINGS_CONFIG) --limits $(SWEEP_LIMITS) \
-	    --runs $(SWEEP_OUT)/crossings --command "make crossings" --output doc/crossings.md
+	$(PYTHON) tools/sweep_report.py crossings --config $(CROSSINGS_CONFIG) --runs $(SWEEP_OUT)/crossings \
+	    --corners $(CROSSINGS) --names $(CROSSING_RUNS) --output $(CROSSINGS_REPORT) \
+	    --command "make crossings$(call given,CROSSINGS)$(call given,CROSSING_RUNS)"
 
 crossing-runs: $(CROSSING_LOGS)
 
@@ -54,16 +60,16 @@ $(SWEEP_OUT)/crossings/%.log:
 	@signoff sim $(CROSSINGS_CONFIG) $(subst +, --at ,$(subst -,=,$(*F))) --corner $(*D) --samples 0 -j 1 \
 	    --out $(@:.log=) > $@.part 2>&1; echo $$? > $(@:.log=.rc); mv $@.part $@
 
-# fixed-seed mismatch samples of dc_load and trip at the locked corners, then doc/mismatch.md
+# fixed-seed mismatch samples of dc_load and trip at the locked corners, then signoff's tables in doc/mismatch.md
 mc: cosim gds
 	rm -rf $(SWEEP_OUT)/mismatch
 	mkdir -p $(SWEEP_OUT)/mismatch
 	@$(call sweep_source,$(SWEEP_OUT)/mismatch,start)
 	$(MAKE) --no-print-directory -j1 mc-runs
 	@$(call sweep_source,$(SWEEP_OUT)/mismatch,end)
-	$(PYTHON) tools/sweep_report.py mismatch --config $(MISMATCH_CONFIG) --limits $(SWEEP_LIMITS) \
-	    --runs $(SWEEP_OUT)/mismatch --command "make mc MC_SAMPLES=$(MC_SAMPLES) MC_BENCHES='$(MC_BENCHES)' MC_CORNERS='$(MC_CORNERS)'" \
-	    --output doc/mismatch.md
+	$(PYTHON) tools/sweep_report.py mismatch --config $(MISMATCH_CONFIG) --runs $(SWEEP_OUT)/mismatch \
+	    --corners $(MC_CORNERS) --names $(MC_BENCHES) --output $(MISMATCH_REPORT) \
+	    --command "make mc MC_SAMPLES=$(MC_SAMPLES) MC_BENCHES='$(MC_BENCHES)' MC_CORNERS='$(MC_CORNERS)'"
 
 # One signoff at a time, with SWEEP_JOBS samples in parallel.
 mc-runs: $(MC_LOGS)

@@ -1,178 +1,154 @@
-"""Tests of tools/sweep_report.py"""
+"""tools/sweep_report.py"""
 
-import math
+import re
 import shutil
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tools import sweep_report                                  # noqa: E402
-from tools.sweep_report import Limit, ReportError                # noqa: E402
-
-CASES = ROOT / "tests" / "cases" / "sweep_report"
-CONFIG = "tests/cases/sweep_report/sweep.toml"
-LIMITS = "tests/cases/sweep_report/limits.toml"
-HEADER = "row,where,value,unit,netlist\n"
+SCRIPT = ROOT / "tools" / "sweep_report.py"
+CASES = ROOT / "tests" / "cases"
+CONFIG = "signoff/sweeps/crossings.toml"
+ABSOLUTE = re.compile(r"(?<![\w.$~])/(?:[\w.+-]+/)+[\w.+-]+")
 
 
-SUMS = f"{'a' * 40}  ip/comparator.sp\n{'b' * 40}  ip/ea_cs.sp\n"
-CHANGED = f"{'a' * 40}  ip/comparator.sp\n{'c' * 40}  ip/ea_cs.sp\n"
+def write_run(runs, corner, name, table=None, status=0, log="row r5_iq, met: 55.8 uA (at most 60) at tt\n"):
+    """One run as the make target leaves it: RUN.rc, RUN.log, RUN.sums and RUN/spec/table.md."""
+    run = runs / corner / name
+    (run / "spec").mkdir(parents=True)
+    if table:
+        shutil.copy(CASES / table, run / "spec" / "table.md")
+    if status is not None:
+        Path(f"{run}.rc").write_text(f"{status}\n")
+    Path(f"{run}.log").write_text(log)
+    Path(f"{run}.sums").write_text(f"{'a' * 40}  ip/comparator.sp\n")
 
 
-def make_runs(folder, runs, changed=()):
-    """A runs folder as the make targets leave it: {"CORNER/LABEL": csv text or None for a failed run}."""
-    folder.mkdir(parents=True)
+def write_sources(runs):
     for when in ("start", "end"):
-        (folder / f"source.{when}").write_text("2026-01-01T00:00:00Z\nabc1234\n M ip/comparator.sp\n")
-        (folder / f"sums.{when}").write_text(SUMS)
-    for name, text in runs.items():
-        run = folder / name
-        run.parent.mkdir(parents=True, exist_ok=True)
-        run.with_suffix(".sums").write_text(CHANGED if name in changed else SUMS)
-        if text is None:
-            run.with_suffix(".log").write_text("step ss_cold: ngspice: singular matrix; see run.log\n")
-            run.with_suffix(".rc").write_text("1\n")
-            continue
-        (run / "spec").mkdir(parents=True)
-        (run / "spec" / "values.csv").write_text(HEADER + text)
-        run.with_suffix(".log").write_text("row step.vout_mv, measured\n")
-        run.with_suffix(".rc").write_text("0\n")
-    return folder
+        (runs / f"source.{when}").write_text("2026-01-01T00:00:00Z\nabc1234\n M ip/boost.sp\n")
+        (runs / f"sums.{when}").write_text(f"{'a' * 40}  ip/comparator.sp\n")
 
 
-def report(kind, runs, output):
-    return sweep_report.main([kind, "--config", CONFIG, "--limits", LIMITS, "--runs", str(runs),
-                              "--command", f"make {kind}", "--output", str(output)])
+def report(runs, output, kind="crossings", corners=("ff_hot_1v62", "ss_cold_1v98"), names=("dc_load", "loop_ac")):
+    done = subprocess.run([sys.executable, str(SCRIPT), kind, "--config", CONFIG, "--runs", str(runs),
+                           "--corners", *corners, "--names", *names, "--command", f"make {kind}",
+                           "--output", str(output)], capture_output=True, text=True, cwd=ROOT)
+    print(done.stdout, done.stderr)
+    return done
 
 
-def test_spice_numbers():
-    assert sweep_report.spice_number("100p") == pytest.approx(1e-10, rel=1e-12, abs=0)
-    assert sweep_report.spice_number("10m") == pytest.approx(0.01, rel=1e-12, abs=0)
-    assert sweep_report.spice_number("1meg") == pytest.approx(1e6, rel=1e-12, abs=0)
-    assert sweep_report.spice_number("-40") == -40
-    with pytest.raises(ValueError):
-        sweep_report.spice_number("fast")
+def test_copies_met_and_missed_rows(tmp_path):
+    runs = tmp_path / "runs"
+    write_run(runs, "ff_hot_1v62", "dc_load", "sweep_table_met.md")
+    write_run(runs, "ff_hot_1v62", "loop_ac", "sweep_table_met.md")
+    write_run(runs, "ss_cold_1v98", "dc_load", "sweep_table_met.md")
+    write_run(runs, "ss_cold_1v98", "loop_ac", "sweep_table_missed.md", status=1)
+    write_sources(runs)
+    page = tmp_path / "crossings.md"
+    done = report(runs, page)
+    assert done.returncode == 0, done.stderr
+    text = page.read_text()
+
+    assert "on abc1234" in text and "`make crossings`" in text
+    assert "| ff_hot_1v62 | ff | 1.62 | 105 | low |" in text
+    assert "| ss_cold_1v98 | ss | 1.98 | -40 | high |" in text
+    assert ("| dc_load | input minus pass gate at 1.62 V and 10 mA | at least 100 | 694.31 | mV | "
+            "ff_hot_1v62 vdd=1.62 | 694.31 | 694.31 | met on the schematic |") in text
+    assert ("| loop_ac | 3: phase margin of the regulation loop | at least 45 | 43.812 | deg | "
+            "ss_cold_1v98 iload=0.0001 cload=1e-10 | 43.812 | 43.812 | missed |") in text
+    assert "| 2 (stretch): undershoot within 100 mV | at most 100 | 112.5 |" in text
+
+    # binding rows counted; the stretch rows gate nothing
+    assert "| ff_hot_1v62 | 2 | 0 | 6 | 0 |" in text
+    assert "| ss_cold_1v98 | 2 | 0 | 4 | 1 |" in text
+    assert "Every run gave its table." in text
+    assert "Every run saw the sources as they were at the start." in text
 
 
-def test_summary_known_answer():
-    mean, sigma, least, greatest = sweep_report.summary([1004.0, 998.0, 1000.0, 1002.0, 996.0])
-    assert mean == pytest.approx(1000.0, rel=0, abs=1e-12)
-    # sample sigma, sqrt(40 / 4); the population sigma would be sqrt(8)
-    assert sigma == pytest.approx(math.sqrt(10.0), rel=1e-12, abs=0)
-    assert (least, greatest) == (996.0, 1004.0)
-    with pytest.raises(ReportError):
-        sweep_report.summary([1000.0])
-
-
-@pytest.mark.parametrize("limit, values, worst", [
-    (Limit("max", high=150), [120.0, 151.0], 151.0),
-    (Limit("min", low=990), [995.0, 989.0], 989.0),
-    (Limit("window", low=990, high=1010), [1008.0, 991.5], 991.5),
-    (Limit("window", low=990, high=1010), [992.0, 1009.5], 1009.5),
+@pytest.mark.parametrize("table, status, says", [
+    ("sweep_table_met.md", 1, "signoff exit status 1 with no row missed (dc_load ff_hot_1v62: run 1 failed"),
+    ("sweep_table_met.md", 2, "signoff exit status 2 with no row missed"),
+    ("sweep_table_met.md", None, "no exit status, the run did not finish"),
+    (None, 1, "no spec/table.md, signoff exit status 1 (dc_load ff_hot_1v62: run 1 failed"),
+    ("sweep_table_unreadable.md", 0, "spec/table.md: unreadable line '| 1: highest output, 0 to 10 mA, before trim | at most 1010"),
+    ("sweep_table_not_measured.md", 1, "not measured: 6: time from the start of the supply ramp until the output "
+                                       "stays within 1% (dc_load ff_hot_1v62: run 1 failed"),
+    ("sweep_table_mismatch.md", 1, None),
 ])
-def test_worst_in_both_orders(limit, values, worst):
-    assert limit.worst(values) == worst
-    assert limit.worst(values[::-1]) == worst
+def test_failed_run_is_never_met(tmp_path, table, status, says):
+    runs = tmp_path / "runs"
+    write_run(runs, "ff_hot_1v62", "dc_load", table, status, log="dc_load ff_hot_1v62 vdd=1.62: vmin=0.99972\n"
+              "dc_load ff_hot_1v62: run 1 failed: ngspice: timestep too small\nNot a sign-off.\n")
+    page = tmp_path / "crossings.md"
+    done = report(runs, page, corners=["ff_hot_1v62"], names=["dc_load"])
+    text = page.read_text()
+    if says is None:
+        assert done.returncode == 0
+        assert "| ff_hot_1v62 | 1 | 0 | 2 | 1 |" in text
+        return
+    assert done.returncode == 1
+    assert "| ff_hot_1v62 | 1 | 1 | 0 | 0 |" in text
+    assert "| dc_load | | | | | | | | FAILED |" in text
+    assert f"- ff_hot_1v62/dc_load: {says}" in text
+    assert "| met" not in text and "| 0 | mV" not in text
 
 
-def test_margin_in_sigma():
-    assert sweep_report.margin_in_sigma(Limit("max", high=1010), 1000.0, 2.5) == pytest.approx(4.0, rel=1e-12, abs=0)
-    assert sweep_report.margin_in_sigma(Limit("min", low=990), 1000.0, 2.5) == pytest.approx(4.0, rel=1e-12, abs=0)
-    assert sweep_report.margin_in_sigma(Limit("w", low=990, high=1006), 1000.0, 2.5) == pytest.approx(2.4, rel=1e-12, abs=0)
-    assert sweep_report.margin_in_sigma(Limit("max", high=1010), 1015.0, 2.5) == pytest.approx(-2.0, rel=1e-12, abs=0)
+def test_missing_runs_and_corners_fail(tmp_path):
+    runs = tmp_path / "runs"
+    write_run(runs, "ff_hot_1v62", "dc_load", "sweep_table_met.md")
+    page = tmp_path / "crossings.md"
+    done = report(runs, page, corners=["ff_hot_1v62", "ss_cold_1v98"], names=["dc_load", "iq"])
+    assert done.returncode == 1
+    text = page.read_text()
+    assert "| ff_hot_1v62 | 2 | 1 | 3 | 0 |" in text and "| ss_cold_1v98 | 2 | 2 | 0 | 0 |" in text
+    assert "- ss_cold_1v98/iq: no exit status, the run did not finish (no log)" in text
+    assert "| start | not recorded |  |  |" in text
 
 
-@pytest.mark.parametrize("case", ["values_garbled.csv", "values_header.csv", "absent.csv"])
-def test_garbled_or_missing_values_fail(case):
-    with pytest.raises(ReportError):
-        sweep_report.read_values(CASES / case)
+def test_mismatch_rows_and_changed_sources(tmp_path):
+    runs = tmp_path / "runs"
+    write_run(runs, "tt", "dc_load", "sweep_table_mismatch.md", status=1)
+    write_sources(runs)
+    Path(f"{runs}/tt/dc_load.sums").write_text(f"{'b' * 40}  ip/comparator.sp\n")
+    page = tmp_path / "mismatch.md"
+    done = report(runs, page, kind="mismatch", corners=["tt"], names=["dc_load"])
+    assert done.returncode == 0
+    text = page.read_text()
+    assert text.startswith("# Mismatch\n")
+    assert ("| dc_load | 1: highest output, 0 to 10 mA, before trim | at most 1010 | 1011.2 | mV | tt sample 42 "
+            "| 993.35 | 1011.2 | missed |") in text
+    assert "| tt | tt | 1.8 | 27 | typical |" in text
+    assert "| tt/dc_load | ip/comparator.sp |" in text
 
 
-def test_garbled_values_stop_the_report(tmp_path):
-    runs = make_runs(tmp_path / "runs", {"ss_cold/step": "step.vout_mv,ss_cold,999.1,,schematic\n"})
-    shutil.copy(CASES / "values_garbled.csv", runs / "ss_cold" / "step" / "spec" / "values.csv")
-    assert report("crossings", runs, tmp_path / "out.md") == 2
-    assert not (tmp_path / "out.md").exists()
+def test_names_no_path_of_this_machine(tmp_path):
+    inside = ROOT / "build" / "test_sweep_report"
+    shutil.rmtree(inside, ignore_errors=True)
+    for runs, named in ((inside, "build/test_sweep_report"), (tmp_path / "runs", "runs (outside the project)")):
+        write_run(runs, "ff_hot_1v62", "dc_load", status=2,
+                  log=f"cannot read {ROOT}/benches/dc_load.sp nor {tmp_path}/x/y.sp\n")
+        page = tmp_path / "crossings.md"
+        report(runs, page, corners=["ff_hot_1v62"], names=["dc_load"])
+        text = page.read_text()
+        assert str(ROOT) not in text and str(tmp_path) not in text
+        assert not ABSOLUTE.search(text), ABSOLUTE.search(text)
+        assert f"signoff sim wrote in {named}." in text
+        assert "cannot read benches/dc_load.sp nor y.sp" in text
+    shutil.rmtree(inside)
 
 
-def test_missing_runs_fail(tmp_path):
-    assert report("crossings", tmp_path / "nothing", tmp_path / "out.md") == 2
-    empty = make_runs(tmp_path / "empty", {})
-    assert report("crossings", empty, tmp_path / "out.md") == 2
-
-
-def test_crossings_limits_misses_and_failures(tmp_path):
-    runs = make_runs(tmp_path / "runs", {
-        "ss_cold/step+cload-100p": "step.vout_mv,ss_cold cload=1e-10,1011.5,,schematic\n"
-                                   "step.headroom_mv,ss_cold cload=1e-10,95,,schematic\n"
-                                   "step.undershoot_mv,ss_cold cload=1e-10,120,,schematic\n"
-                                   "step.undershoot_mv,ss_cold cload=1e-10,151,,schematic\n"
-                                   "step.iq_ua,ss_cold cload=1e-10,70,,schematic\n",
-        "ss_cold_1v98/step+cload-100p": "step.vout_mv,ss_cold_1v98 cload=1e-10,1000,,schematic\n"
-                                        "step.headroom_mv,ss_cold_1v98 cload=1e-10,95,,schematic\n"
-                                        "step.undershoot_mv,ss_cold_1v98 cload=1e-10,99,,schematic\n",
-        "ss_cold/step+cload-500p+istep-1m": "step.undershoot_mv,ss_cold cload=5e-10 istep=0.001,60,,schematic\n",
-        "ss_cold_1v98/step+cload-500p+istep-1m": None,
-    }, changed=["ss_cold_1v98/step+cload-100p"])
-    output = tmp_path / "crossings.md"
-    assert report("crossings", runs, output) == 1
-    text = output.read_text()
-    misses = text.split("## Misses")[1].split("## Runs that failed")[0]
-
-    # the window, the headroom at 1.62 V and the worst of two undershoots miss at ss_cold
-    assert "| step | cload=100p | ss_cold | vout_mv | 1012 | 990 to 1010 (window) |" in misses
-    assert "| step | cload=100p | ss_cold | headroom_mv | 95 |" in misses
-    assert "| step | cload=100p | ss_cold | undershoot_mv | 151 | ≤ 150 (undershoot) |" in misses
-
-    # the headroom row is at 1.62 V, the 150 mV row at the default step, the typical row nowhere here
-    assert "ss_cold_1v98 | headroom_mv" not in misses
-    assert "| step | cload=500p istep=1m | ss_cold | undershoot_mv | 60 | ≤ 50 (small_step_undershoot) |" in misses
-    assert "undershoot_mv | 60 | ≤ 150" not in misses
-    assert "iq_ua" not in misses
-    assert "reference ≤ 60 (current_typical, binds at tt only)" in text
-
-    # the stretch row is printed apart; the failed run is written as such, with its cause
-    assert "undershoot_mv 151 against stretch ≤ 100" in text and "undershoot_mv 99 against" not in text
-    assert "| ss_cold_1v98 | step+cload-500p+istep-1m | no figures (signoff exit status 1): step ss_cold: ngspice: singular matrix" in text
-    assert "| cload=500p istep=1m | undershoot_mv | ≤ 50 (small_step_undershoot) | **60 MISS** | FAILED |" in text
-
-    # a run that saw another circuit carries its version
-    assert "| v1 | 1 |" in text and "| ip/ea_cs.sp |" in text
-    assert "| 1000 (v1) |" in text
-
-
-@pytest.mark.parametrize("before, after", [
-    ("", '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'),
-    ("", '[[bench]]\nname = "step"\ndeck = "tests/cases/sweep_report/step.sp"\nminutes = 5\n'),
-    ('cell = [{name = "step_cell", layout = "build/gds/step_cell.gds"}]\n', ""),
-])
-def test_crossings_refuses_another_corner_bench_or_cell(tmp_path, before, after):
-    changed = tmp_path / "sweep.toml"
-    changed.write_text(before + (CASES / "sweep.toml").read_text() + "\n" + after)
-    runs = make_runs(tmp_path / "runs", {"ss_cold/step": "step.vout_mv,ss_cold,1000,,schematic\n"})
-    code = sweep_report.main(["crossings", "--config", str(changed), "--limits", LIMITS, "--runs", str(runs),
-                              "--command", "make crossings", "--output", str(tmp_path / "out.md")])
-    assert code == 2
-
-
-def test_mismatch_statistics_and_failing_seeds(tmp_path):
-    samples = {1: 1004.0, 2: 998.0, 3: 1000.0, 4: 1002.0, 5: 1011.0}
-    text = "".join(f"step.vout_mv,tt sample {seed},{value},,schematic\n" for seed, value in samples.items())
-    text += "".join(f"step.headroom_mv,tt sample {seed},{300 + seed},,schematic\n" for seed in samples)
-    text += "step.headroom_mv,tt vdd=1.62,180,,schematic\n"
-    runs = make_runs(tmp_path / "runs", {"tt/step": text, "ss_cold/step": None})
-    output = tmp_path / "mismatch.md"
-    assert report("mismatch", runs, output) == 1
-    written = output.read_text()
-
-    # mean 1003, sample sigma sqrt(100 / 4) = 5 (population: 4.47); 1010 lies 1.4 sigma above the mean
-    assert "| vout_mv | 5 | 1003 | 5 | 998 | 1011 | 990 to 1010 (window) | 1.40 |" in written
-    assert "| iq_ua | **none printed** |" in written
-    assert "1 of 5 samples missed a binding row" in written
-    assert "| 5 | vout_mv | 1011 | 305 |" in written
-    assert "headroom_mv = 180 at vdd=1.62" in written
-    assert "## step at ss_cold" in written and "FAILED: no figures" in written
+def test_crossing_rows_keep_the_projects_limits():
+    locked = {row["name"]: row for path in ("signoff/kalm_rail.limits.toml", "signoff/kalm_rail.toml")
+              for row in tomllib.loads((ROOT / path).read_text())["spec"]}
+    nominal = [row for row in tomllib.loads((ROOT / CONFIG).read_text())["spec"] if row["name"].endswith("_nominal")]
+    assert nominal
+    for row in nominal:
+        twin = locked[row["name"].removesuffix("_nominal")]
+        assert twin.get("samples"), twin["name"]
+        for key in ("figure", "min", "max", "unit", "stretch"):
+            assert row.get(key) == twin.get(key), (row["name"], key)
