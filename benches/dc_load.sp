@@ -9,6 +9,8 @@ dc_load: kalm-rail output over 0 to 10 mA before trim, and the pass gate's headr
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p
 

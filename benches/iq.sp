@@ -9,6 +9,8 @@ iq: kalm-rail quiescent current at no load, in the operating state
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p
 
@@ -53,6 +55,13 @@ xc2 VINC 0 VOUT TAP2 CAL_EN BOOST_EN NB2 PB2 IA2 IB2B COMP2 COMPN2 comparator
 xd2 VINB 0 NB2 T4 T3 T2 T1 T0 IA2 IB2B trim_dac
 cc2 COMPN2 0 30f
 
+* overshoot comparator copy on its own supply, its divider on a 1.000 V source, for its share
+* The cut and its output sink are switched off at rest and draw nothing.
+vso vso 0 {vdd}
+rso vso VINO 0.5
+vsn2 SNS2 0 1.0
+xo2 VINO 0 SNS2 TAP2 NB2 PB2 BOOST_EN OS2 OSN2 os_comparator
+
 .control
 set num_threads=1
 * Take the current from a transient, not from op: a failed operating point would leave the comparator's
@@ -64,9 +73,13 @@ tran 10n 20u
 let isup = -i(vsup) - i(vref)
 meas tran iavg avg isup from=10u to=20u
 meas tran icavg avg i(vsc) from=10u to=20u
+meas tran ioavg avg i(vso) from=10u to=20u
+meas tran idavg avg i(vsn2) from=10u to=20u
 let iq_ua = iavg*1e6
 let comp_share_ua = -icavg*1e6
+let os_share_ua = -(ioavg + idavg)*1e6
 echo "iq_ua = $&iq_ua"
 echo "comp_share_ua = $&comp_share_ua"
+echo "os_share_ua = $&os_share_ua"
 .endc
 .end

@@ -1,8 +1,11 @@
-load_step: 0 -> istep -> 0 load steps with 100 ns edges after calibration
+load_step: 0 -> istep -> 0 load steps with 100 ns edges after calibration, or a burst of pulses
 * Calibration ends near 38 us; the steps come at 50 us and 70 us. Every figure is taken against the output's
 * mean over the 0.5 us before its edge, and the window of an edge runs to the next edge.
 * boost_late_ns counts all boost conduction (above 1 % of the run's peak and 1 uA) from the output's first
 * entry into 1.000 V +-1 % after the edge has ended; an edge whose output never enters the band prints none.
+* With burst set to an amplitude and istep to 0, a burst comes from 50 us instead: eight pulses of 0.3 us, eight of
+* 1 us and four of 2.5 us, on and off alike, 100 ns edges. Its peak and dip are taken against 1.000 V, and
+* the boost's firings are counted per edge and after the output's first entry into the band.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/pass_array.sp
@@ -13,9 +16,11 @@ load_step: 0 -> istep -> 0 load steps with 100 ns edges after calibration
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .include $ROOT/benches/inc/trim_logic.sp
-.param vdd=1.8 cload=100p istep=10m
+.param vdd=1.8 cload=100p istep=10m burst=0
 
 * supply, reference, bias, clock and reset
 vsup vs 0 {vdd}
@@ -36,14 +41,18 @@ xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 * load
 cl VOUT 0 {cload}
 iload VOUT 0 pwl(0 0 50u 0 50.1u {istep} 70u {istep} 70.1u 0)
+iburst1 VOUT 0 pulse(0 {burst} 50u 100n 100n 200n 600n 8)
+iburst2 VOUT 0 pulse(0 {burst} 54.8u 100n 100n 900n 2u 8)
+iburst3 VOUT 0 pulse(0 {burst} 70.8u 100n 100n 2.4u 5u 4)
+vburst bm 0 {burst}
 
 * a copy of the boost's sense resistor, read at this corner
 xrcal rc 0 0 sky130_fd_pr__res_high_po_2p85 l=1
 ircal 0 rc 100u
 .control
 set num_threads=1
-save v(vout) v(vin) v(cal_en) v(cal_done) v(xdut.gate) v(xdut.xbst.sg) v(rc)
-tran 2n 90u 0 2n
+save v(vout) v(vin) v(cal_en) v(cal_done) v(xdut.gate) v(xdut.xbst.sg) v(rc) v(bm)
+tran 2n 100u 0 2n
 meas tran calen_rst find v(cal_en) at=0.9u
 meas tran vin_ss find v(vin) at=0.9u
 let half = 0.5*vin_ss
@@ -64,6 +73,8 @@ if thr < 1u
   let thr = 1u
 end
 let on = ib gt thr
+meas tran bm find v(bm) at=1u
+if bm < 1u
 * before each edge
 meas tran v0u avg v(vout) from=49.5u to=50u
 meas tran v0d avg v(vout) from=69.5u to=70u
@@ -177,6 +188,69 @@ if fu gt 0.5
   echo "boost_q_per_firing_pc = $&boost_q_per_firing_pc"
 else
   echo "boost_q_per_firing_pc = 0"
+end
+else
+let n = length(on)
+let tt1 = time[1,n-1]
+let ups = (on[1,n-1] - on[0,n-2]) gt 0.5
+* burst: peak and dip against 1.000 V, the gate's lowest point against its no-load level
+meas tran bmax max v(vout) from=50u to=100u
+meas tran bmin min v(vout) from=50u to=100u
+meas tran gnl avg v(xdut.gate) from=49.5u to=50u
+meas tran gmin min v(xdut.gate) from=50u to=100u
+let burst_peak_mv = 1000*(bmax - 1.0)
+let burst_dip_mv = 1000*(1.0 - bmin)
+let burst_gate_windup_mv = 1000*(gnl - gmin)
+* the boost's firings on each edge, and after the output's first entry into the band
+compose edges values 50.0u 50.3u 50.6u 50.9u 51.2u 51.5u 51.8u 52.1u 52.4u 52.7u 53.0u 53.3u 53.6u 53.9u 54.2u 54.5u 54.8u 55.8u 56.8u 57.8u 58.8u 59.8u 60.8u 61.8u 62.8u 63.8u 64.8u 65.8u 66.8u 67.8u 68.8u 69.8u 70.8u 73.3u 75.8u 78.3u 80.8u 83.3u 85.8u 88.3u 100.0u
+let e = abs(v(vout) - 1.0) - 0.01
+let bmost = 0
+let late = 0
+let unrecovered = 0
+let i = 0
+while i < 40
+  let t0 = edges[i]
+  let t1 = edges[i+1]
+  let tend = t0 + 100n
+  let w = (tt1 ge t0)*(tt1 lt t1)
+  let x = ups*w
+  let nb = mean(x)*length(x)
+  if nb > bmost
+    let bmost = nb
+  end
+  * first entry into the band after the edge's end
+  let tlv = 0
+  meas tran tlv when e=0 rise=1 from=$&t0 to=$&t1
+  if tlv lt tend
+    let tst = tend
+  else
+    let tst = tlv
+  end
+  meas tran est find e at=$&tst
+  let tin = 1
+  if est le 0
+    let tin = tst
+  else
+    meas tran tin when e=0 fall=1 from=$&tst to=$&t1
+  end
+  if tin lt t1
+    let w = (tt1 ge tin)*(tt1 lt t1)
+    let x = ups*w
+    let late = late + mean(x)*length(x)
+  else
+    let unrecovered = unrecovered + 1
+  end
+  let i = i + 1
+end
+let burst_boost_firings = bmost
+let burst_late_firings = late
+let burst_unrecovered_edges = unrecovered
+echo "burst_peak_mv = $&burst_peak_mv"
+echo "burst_dip_mv = $&burst_dip_mv"
+echo "burst_gate_windup_mv = $&burst_gate_windup_mv"
+echo "burst_boost_firings = $&burst_boost_firings"
+echo "burst_late_firings = $&burst_late_firings"
+echo "burst_unrecovered_edges = $&burst_unrecovered_edges"
 end
 .endc
 .end

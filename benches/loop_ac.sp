@@ -12,6 +12,8 @@ loop_ac: loop gain of kalm-rail broken in the sense line, Tian's two injections
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p iload=0
 * supply through 0.5 Ohm; reference through 1 kOhm; 1 uA bias with 10 MOhm across

@@ -9,6 +9,8 @@ psr: kalm-rail supply rejection at 10 mA
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .param vdd=1.8 cload=100p
 

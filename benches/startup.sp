@@ -9,6 +9,8 @@ startup: kalm-rail power-up with the trim logic in d_cosim
 .include ../ip/ref_divider.sp
 .include ../ip/comparator.sp
 .include ../ip/trim_dac.sp
+.include ../ip/os_comparator.sp
+.include ../ip/cut.sp
 .include ../ip/kalm_rail.sp
 .include $ROOT/benches/inc/trim_logic.sp
 .param vdd=1.8 cload=100p iload=0

@@ -146,63 +146,63 @@ finding whose figure misses is listed in signoff/pending.
    * - CR7
      - Repeated 0 -> 10 mA pulses 300 ns to 1 us apart pile up the boost's lifts: the output peaks far above row 2 (ff, 1.62 V, 105 C)
      - high
-     - Not built: the fast paths of the architecture's second revision (a tapered boost with no bucket, the overshoot comparator, the cut and its VOUT sink)
-     - load_step bursts (not built); the model's record: model_record_overshoot, model_record_overshoot_low_supply
-     - No burst bench yet; on the model, 2000 random edges at each of 100 and 500 pF overshoot 161.4 mV at tt, 213.6 mV at ff_hot and 197.0 mV at ff_hot 1.62 V (listed; clean-clone CI run of c17eb70)
+     - Planned: the fast paths of the architecture's second revision (a tapered boost with no bucket, the overshoot comparator, the cut and its VOUT sink). Built, drawn and run, but not integrated: it did not beat the circuit as it stands (design notes)
+     - load_step bursts: cr7_burst_peak, cr7_burst_dip, cr7_burst_boost_firings, cr7_burst_late_firings, cr7_small_burst_*, cr7_burst_*_low_supply; the model's record: model_record_overshoot
+     - 0 -> 10 mA burst into 100 pF peaks 157.0 mV at tt, 204.9 mV at ff_hot and 235.9 mV at ff_hot 1.62 V (listed); dip 82.1-117.0 mV (met); late firings 0 (met); firings on one edge 4 at ss_cold (listed); 0 -> 1 mA burst into 500 pF 56.6-161.3 mV (listed at ff_hot); the model's record 166.1 mV at tt, 204.3 mV at ff_hot (listed)
    * - CR8
      - A supply dip to 1.2 V after calibration fires the boost and puts up to 1.25 V on the core, then fires it again after recovery
      - high
-     - Not built: the cut and its VOUT sink (second revision)
-     - line_step with the dip (not built)
-     - No run of the dip yet
+     - None that held: the gate is tied to the supply at high frequency through the compensation and the follower follows it; a feed-forward sink from the supply and a larger C1 gave little, and a plain cut on the overshoot comparator held the dip to 105.0 mV but rang with the boost after load edges (design notes)
+     - line_step: cr8_dip_peak, cr8_dip_late_firings, cr8_line_edge_peak, cr8_line_edge_late_firings and their low-supply rows
+     - Dip: 1.306 V at tt and 1.380 V at ff_hot, 10 mA, one boost firing after recovery (listed); the 1.62 -> 1.98 V edge in 1 us lifts the output 166.5 mV at ff_hot (listed)
    * - CR9
      - No bench or model comparison could see CR7: load_step's edges are 20 us apart, the model is compared on undershoot only
      - medium
-     - In part: the model's record now runs at ff_hot, 1.62 V (the locked low-supply rows); bursts in load_step and the model's overshoot comparison are not built
-     - model: model_agreement_low_supply, model_record_*_low_supply
-     - Agreement 5.3 % at ff_hot 1.62 V (met); record overshoot 197.0 mV there (listed; clean-clone CI run of c17eb70)
+     - load_step runs bursts; the model bench compares the 10 -> 0 mA edge's overshoot with the transistors' as well as the undershoot, at each corner and at ff_hot 1.62 V
+     - model: cr9_model_overshoot, cr9_model_overshoot_low_supply, model_agreement_low_supply
+     - Overshoot agreement 18.35 % at tt, 17.84 % at ss_cold, 16.79 % at ff_hot and 8.98 % at ff_hot 1.62 V (met, signoff sim of the model bench, 2026-12-26); undershoot agreement 3.95-11.89 %, 5.09 % at ff_hot 1.62 V (met)
    * - CR10
      - Row 2 has 2.2 mV of margin at ff, 1.62 V, 100 pF
      - medium
-     - Not built: the fast paths of the second revision; the 120 mV project rows are not written yet
-     - load_step: r2 rows
-     - Overshoot 147.76 mV at ff_hot 1.62 V, 100 pF (met against 150 mV, not against 120 mV)
+     - None that held: the revision's cut gave 146.1 mV there against 147.7 mV; a plain cut on the overshoot comparator gave 88.5 mV on the quick decks but, with the comparator drawn, rang with the boost (132-137 mV, 363-681 ns of boost conduction after recovery; design notes)
+     - load_step: cr10_undershoot_margin, cr10_overshoot_margin and their low-supply rows (120 mV)
+     - Undershoot 54.6-116.8 mV (met); overshoot 139.1 mV at ff_hot and 147.7 mV at ff_hot 1.62 V, 100 pF (listed against 120 mV, met against row 2's 150 mV)
    * - CR11
      - The gate winds below its no-load level after the falling edge
      - medium
-     - Not built: the cut's floor and the VOUT sink; no row on gate_windup_dn_mv yet
-     - load_step: gate_windup_dn_mv
-     - 10.4 mV at ff_hot, 10.9 mV at ff_hot 1.62 V (100 pF, signoff sim of load_step on 8debc8a; no row binds it yet)
+     - None that held: the revision's cut with a replica floor stopped 25-54 mV below the level at 500 pF (design notes)
+     - load_step: cr11_gate_windup, cr11_burst_gate_windup and their low-supply rows
+     - 3.8-23.9 mV after one edge, 25.3 mV at ff_hot 1.62 V, 500 pF; 32.6-39.5 mV over the burst (listed)
    * - FR1
      - A cut that conducts while the output is high drives the gate to VSS and the boost then fires
      - high
-     - Plan: the cut stops at the no-load gate level, CCN follows its actual current, a current-limited VOUT sink of at least 125 uA
-     - load_step firings of both paths (not built)
-     - Not built
+     - Built in the revision: the cut stops at a replica floor held at VREF, its VOUT sink on the floor side; the boost and the cut still fired each other at 500 pF until a hold-off was added, and the cut stops below the loaded gate. A plain cut without a floor rang with the bucket boost once the comparator was drawn (design notes). Not integrated
+     - Quick decks of the revision (design notes)
+     - Not in the regulator; listed as overshoot_path
    * - FR2
      - Two copies of the present comparator break row 5 (about 64 uA against 60)
      - high
-     - Plan: a low-current overshoot comparator of its own, the overshoot path within 6 uA at rest, 15 ns budget
-     - iq with each path's share (not built)
-     - Not built
+     - A low-current overshoot comparator of its own, 2.76 uA at tt, drawn in 5231 um2
+     - signoff/overshoot.toml: os_iq, os_delay, os_release
+     - 2.76 uA at tt (met); threshold to OS 11.8-13.3 ns extracted against 10 ns, and no firing on the 8 mV/ns ramp at ss_cold (listed)
    * - FR3
      - The release rule had no usable branch: bang-bang undershoots, a fast tapered path closes a 36 MHz loop with 0-15 deg
      - high
-     - Plan: the tapered branch with a bench breaking it at the window's edge (at least 45 deg)
-     - fast-path stability bench (not built)
-     - Not built
+     - The revision's tapered boost rang with the cut at 500 pF; a bang-bang cut of 12 uA keeps I x t_release (0.18 pC) under (C_gate + Cc) x 50 mV (0.45 pC) but rang with the bucket boost (design notes); the stability bench is not built, since the regulator has no tapered path
+     - None (listed as fr3_stability)
+     - Not run
    * - FR4
      - Recovery within 1 us is out of reach at both edges
      - medium
-     - Plan: the VOUT sink; recovery within 2 us at every corner, 1 us as the aim
-     - entry_up_ns and entry_dn_ns rows (not built)
-     - Not built
+     - Planned: the VOUT sink of the revision (1.6 us at ff, 100 pF on its quick decks; 2.5-5.7 us elsewhere)
+     - load_step: fr4_recovery_up, fr4_recovery_dn and their low-supply rows (2000 ns)
+     - Rising edge 0-2952 ns, falling edge 4105-5327 ns (listed)
    * - FR5
      - An offset threshold from NB times a resistor fills the whole 1.030-1.060 V window over res_high_po's spread
      - high
-     - Plan: I from VREF across a matched res_high_po, or a compensated VSNS divider
-     - V_OS over corners, rc crossings and 20 samples (not built)
-     - Not built
+     - A compensated VSNS divider (14 res_high_po units, 1.0 MOhm) against TAP, so that V_OS is TAP times 14/13
+     - signoff/overshoot.toml: os_threshold (20 samples at each corner), os_hysteresis
+     - 1044.2-1045.7 mV at the corners; 1026.8-1064.4 mV over the samples, 10 of 60 outside (listed); hysteresis 1.88-4.23 mV (met)
 
 Figures from the clean-clone `.ci/run` on commit 0282257 (2026-12-25): `signoff run signoff/kalm_rail.toml`,
 SIGNOFF OPEN in 866 s, and `signoff run signoff/undershoot.toml` (comp_trigger_delay among its rows),

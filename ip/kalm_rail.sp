@@ -11,10 +11,14 @@ xbst VIN VSS GATE CCN COMP_N PB boost
 xdiv VREF VSS TAP ref_divider
 xcmp VIN VSS VSNS TAP CAL_EN BOOST_EN NB PB IA IB COMP COMP_N comparator
 xdac VIN VSS NB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IA IB trim_dac
+xosc VIN VSS VSNS TAP NB PB BOOST_EN OS OS_N os_comparator
+xcut VIN VSS GATE VOUT CCN NB PB OS OS_N cut
 * estimated wiring between blocks (each drawn block carries its own in its extraction)
 cwg GATE VSS 50f
 cwo VOUT VSS 100f
 cw1 OUT1 VSS 10f
 cwt TAP VSS 10f
 cwc COMP_N VSS 10f
+cwos OS VSS 10f
+cwon OS_N VSS 10f
 .ends kalm_rail

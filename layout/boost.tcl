@@ -37,37 +37,6 @@ set levels {COMP_N ND CCN GATE SG LR LS VIN PB BSR BS VSS}
 set ports {VIN 1 VSS 2 GATE 3 CCN 4 COMP_N 5 PB 6}
 set names {BS SG}
 
-# Widen a net's track to reach x
-proc widen {net x} {
-    global span
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $net [list $x $x]
-    }
-}
-
-# First x at or right of x0 where a riser down to the net's track crosses no pin's riser
-proc clear_x {x0 net} {
-    global risers level
-    set k [dict get $level $net]
-    set x $x0
-    while 1 {
-        set ok 1
-        foreach {rx rk} $risers {
-            if {$rk > $k && abs($rx - $x) < 0.8} {
-                set ok 0
-                break
-            }
-        }
-        if {$ok} {
-            return $x
-        }
-        set x [expr {$x + 0.1}]
-    }
-}
-
 cell_begin boost
 
 # Place the row
@@ -98,26 +67,10 @@ foreach {pins nets_of} $pins_all {
     set top [expr {max($top, [lindex [dict get $pins box] 3])}]
     set bottom [expr {min($bottom, [lindex [dict get $pins box] 1])}]
 }
-set track_y [dict create]
-set level [dict create]
-set k 0
-foreach net $levels {
-    dict set track_y $net [expr {$top + 1.5 + $k * 0.9}]
-    dict set level $net $k
-    incr k
-}
+track_levels $levels $top
 
 # Raise every pin to its net's track
-set span [dict create]
-set risers {}
-foreach {pins nets_of} $pins_all {
-    foreach {pin net} $nets_of {
-        lassign [dict get $pins $pin] px py
-        riser $px $py [dict get $track_y $net]
-        widen $net $px
-        lappend risers $px [dict get $level $net]
-    }
-}
+raise_pins $pins_all
 
 # Hold capacitor left of the row, mirrored so its top plate faces the row
 set hold_w [expr {$hold_c + $plate_extra_w}]
@@ -179,22 +132,7 @@ foreach {net cap plate x} [list \
 }
 
 # Tracks, ports and names
-foreach net $levels {
-    set y [dict get $track_y $net]
-    lassign [dict get $span $net] a b
-    set a [expr {$a - 0.5}]
-    set b [expr {max($b + 0.5, $a + 2.0)}]
-    if {[dict exists $ports $net]} {
-        pin $net m2 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}] [dict get $ports $net]
-    } else {
-        track $a $b $y
-        if {$net in $names} {
-            set_box $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
-            label $net c m2
-        }
-    }
-    puts "layout: track $net from $a to $b at $y"
-}
+draw_tracks $levels $ports $names
 
 cell_end
 quit -noprompt

@@ -277,3 +277,164 @@ proc mim {name x y flip args} {
     puts "layout: $name plates [dict get $boxes T] strip [dict get $boxes B] bottom [dict get $boxes plate]"
     return $boxes
 }
+
+# Track heights above top, one a net at a 0.9 um pitch: fills track_y and level
+proc track_levels {nets top} {
+    global track_y level
+    set track_y [dict create]
+    set level [dict create]
+    set k 0
+    foreach net $nets {
+        dict set track_y $net [expr {$top + 1.5 + $k * 0.9}]
+        dict set level $net $k
+        incr k
+    }
+}
+
+# Raise every pin of the placed devices to its net's track: fills span and risers
+proc raise_pins {pins_all} {
+    global track_y level span risers
+    set span [dict create]
+    set risers {}
+    foreach {pins nets_of} $pins_all {
+        foreach {pin net} $nets_of {
+            lassign [dict get $pins $pin] px py
+            riser $px $py [dict get $track_y $net]
+            widen $net $px
+            lappend risers $px [dict get $level $net]
+        }
+    }
+}
+
+# Draw each net's track over its span, as a pin where the net is a port; label the nets in names
+proc draw_tracks {nets ports {names {}}} {
+    global track_y span
+    foreach net $nets {
+        set y [dict get $track_y $net]
+        lassign [dict get $span $net] a b
+        set a [expr {$a - 0.5}]
+        set b [expr {max($b + 0.5, $a + 2.0)}]
+        if {[dict exists $ports $net]} {
+            pin $net m2 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}] [dict get $ports $net]
+        } else {
+            track $a $b $y
+            if {$net in $names} {
+                set_box $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
+                label $net c m2
+            }
+        }
+        puts "layout: track $net from $a to $b at $y"
+    }
+}
+
+# Widen a net's track to reach x
+proc widen {net x} {
+    global span
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] a b
+        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+
+# First x at or right of x0 where a riser down to the net's track crosses no other riser
+# A riser at level -1 comes down across every track.
+proc clear_x {x0 net} {
+    global risers level
+    set k [dict get $level $net]
+    set x $x0
+    while 1 {
+        set ok 1
+        foreach {rx rk} $risers {
+            if {($rk > $k || $rk < 0) && abs($rx - $x) < 0.8} {
+                set ok 0
+                break
+            }
+        }
+        if {$ok} {
+            return $x
+        }
+        set x [expr {$x + 0.1}]
+    }
+}
+
+# Draw count poly bars as one array and measure its heads; the array's cell stays loaded. Returns the
+# cell, the heads' box (symmetric about the origin), a head's width, the bar pitch and the ring's box
+proc bar_array {gencell count args} {
+    set def [magic::gencell_makecell sky130::$gencell {*}$args nx $count viagb 100]
+    load $def
+    lassign [paint_box metal1 -1000 0.2 1000 1000] hx0 hy0 hx1 hy1
+    set first [paint_box metal1 $hx0 $hy0 [expr {$hx0 + 0.5}] $hy1]
+    set head [expr {[lindex $first 2] - [lindex $first 0]}]
+    set pitch [expr {($hx1 - $hx0 - $head) / ($count - 1)}]
+    set ring [paint_box metal1 -1000 -1000 1000 [expr {-$hy1 - 0.01}]]
+    return [list $def $hx0 $hy0 $hx1 $hy1 $head $pitch $ring]
+}
+
+# Place a matched pair of poly resistors as one array: 2n equal bars interleaved ABBA ABBA, each resistor
+# n bars in series, and a dummy bar at each end shorted to the ring. Neighbours link on metal1 at a head,
+# links over the other resistor's bars on metal2. With n even every end lands on a lower head: returns
+# A0 A1 B0 B1 (metal3 stacks, the zeros at the left), B (ring, under the left dummy) and box
+proc resistor_pair {name gencell x y n args} {
+    if {$n % 2 != 0} { puts "Error: resistor_pair $name needs an even number of bars a side" }
+    set count [expr {2 * $n + 2}]
+    lassign [bar_array $gencell $count {*}$args] def hx0 hy0 hx1 hy1 head pitch ring
+    load $::top_cell
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+
+    set upper [expr {$y + ($hy0 + $hy1) / 2.0}]
+    set lower [expr {$y - ($hy0 + $hy1) / 2.0}]
+    set yr [expr {$y + ([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    set bars {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend bars [snap5 [expr {$x + $hx0 + $head / 2.0 + $k * $pitch}]]
+    }
+
+    # Order each resistor's bars: A on 0 and 3 of every four, B on 1 and 2
+    set chain [dict create A {} B {}]
+    for {set j 0} {$j < 2 * $n} {incr j} {
+        set side [expr {($j % 4 == 0 || $j % 4 == 3) ? "A" : "B"}]
+        dict lappend chain $side [lindex $bars [expr {$j + 1}]]
+    }
+
+    # Link in series, upper heads first, then alternating
+    foreach side {A B} {
+        set xs [dict get $chain $side]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set xa [lindex $xs $i]
+            set xb [lindex $xs [expr {$i + 1}]]
+            set yh [expr {$i % 2 == 0 ? $upper : $lower}]
+            if {$xb - $xa < 1.5 * $pitch} {
+                rect m1 [expr {$xa - $head / 2.0}] [expr {$yh - 0.13}] [expr {$xb + $head / 2.0}] [expr {$yh + 0.13}]
+            } else {
+                via1 [expr {$xa - 0.14}] [expr {$yh - 0.14}] [expr {$xa + 0.14}] [expr {$yh + 0.14}]
+                via1 [expr {$xb - 0.14}] [expr {$yh - 0.14}] [expr {$xb + 0.14}] [expr {$yh + 0.14}]
+                rect m2 $xa [expr {$yh - 0.14}] $xb [expr {$yh + 0.14}]
+            }
+        }
+    }
+
+    # Short each dummy onto the ring
+    foreach xd [list [lindex $bars 0] [lindex $bars end]] {
+        rect m1 [expr {$xd - $head / 2.0}] [expr {$y + [lindex $ring 3] - 0.05}] [expr {$xd + $head / 2.0}] \
+            [expr {$y + $hy1}]
+    }
+
+    # Stack the ends and the ring
+    set pins [dict create]
+    foreach side {A B} {
+        set xs [dict get $chain $side]
+        dict set pins ${side}0 [list [lindex $xs 0] $lower]
+        dict set pins ${side}1 [list [lindex $xs end] $lower]
+        stack_at [lindex $xs 0] $lower
+        stack_at [lindex $xs end] $lower
+    }
+    dict set pins B [list [lindex $bars 0] $yr]
+    stack_at [lindex $bars 0] $yr
+    dict set pins box [device_box $name]
+    return $pins
+}
+

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure                                      # noqa: E402
 from model.measure import MeasureError                         # noqa: E402
 
-CELLS = ["bias", "pass_array", "ea_ota", "ea_cs", "os_detector", "comparator", "trim_dac", "boost", "ref_divider"]
+CELLS = ["bias", "pass_array", "ea_ota", "ea_cs", "os_detector", "comparator", "trim_dac", "boost", "ref_divider", "os_comparator", "cut"]
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
                     r"could not find|no such vector|measure .* failed|is not a valid .* line")
 
@@ -547,20 +547,24 @@ cl VOUT 0 {cload}"""
 def model_step(spice, vdd, card, cload):
     text = spice.run(f"model_step_{cload}", f"""
 {model_circuit(card, vdd, cload)}
-iload VOUT 0 pwl(0 0 20u 0 20.1u 10m)
+iload VOUT 0 pwl(0 0 20u 0 20.1u 10m 30u 10m 30.1u 0)
 .control
 set num_threads=1
-tran 1n 26u 0 2n
+tran 1n 36u 0 2n
 meas tran vbefore avg v(vout) from=19.5u to=20u
 meas tran vlow min v(vout) from=20u to=26u
+meas tran vloaded avg v(vout) from=29.5u to=30u
+meas tran vhigh max v(vout) from=30u to=36u
 let undershoot_mv = 1000*(vbefore - vlow)
+let overshoot_mv = 1000*(vhigh - vloaded)
 echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
 .endc""", cells=False, model=True)
-    return measure.figures(text, ["undershoot_mv"])["undershoot_mv"]
+    return measure.figures(text, ["undershoot_mv", "overshoot_mv"])
 
 
 def transistor_step(spice, vdd, cload):
-    say(f"transistors: calibration, then 0 -> 10 mA in 100 ns at 46 us, {cload}F (a few minutes)")
+    say(f"transistors: calibration, then 0 -> 10 mA at 46 us and back at 56 us, 100 ns edges, {cload}F (a few minutes)")
     text = spice.run(f"transistor_step_{cload}", f"""
 .include {ROOT}/ip/kalm_rail.sp
 .include {ROOT}/benches/inc/trim_logic.sp
@@ -577,25 +581,29 @@ rrst rs RST_N 1k
 xlogic VIN 0 CLK RST_N COMP CAL_DONE BOOST_EN CAL_EN T4 T3 T2 T1 T0 trim_logic
 xdut VIN 0 VREF IBIAS VOUT VOUT COMP CAL_EN BOOST_EN T4 T3 T2 T1 T0 kalm_rail
 cl VOUT 0 {cload}
-iload VOUT 0 pwl(0 0 46u 0 46.1u 10m)
+iload VOUT 0 pwl(0 0 46u 0 46.1u 10m 56u 10m 56.1u 0)
 .control
 set num_threads=1
 save v(vout) v(vin) v(cal_en) v(cal_done)
-tran 2n 50u 0 2n
+tran 2n 62u 0 2n
 meas tran calen_rst find v(cal_en) at=0.9u
 meas tran vin_ss find v(vin) at=0.9u
 meas tran tcal when v(cal_done)={0.5 * vdd} rise=1
 meas tran vbefore avg v(vout) from=45.5u to=46u
 meas tran vlow min v(vout) from=46u to=50u
+meas tran vloaded avg v(vout) from=55.5u to=56u
+meas tran vhigh max v(vout) from=56u to=62u
 let calibrated = (calen_rst gt 0.5*vin_ss) * (tcal lt 45u)
 let undershoot_mv = 1000*(vbefore - vlow)
+let overshoot_mv = 1000*(vhigh - vloaded)
 echo "calibrated = $&calibrated"
 echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
 .endc""", minutes=30)
-    values = measure.figures(text, ["calibrated", "undershoot_mv"])
+    values = measure.figures(text, ["calibrated", "undershoot_mv", "overshoot_mv"])
     if values["calibrated"] != 1:
         raise FitError("the transistor run did not calibrate before its load edge (no d_cosim library?)")
-    return values["undershoot_mv"]
+    return values
 
 
 def record_load(seed, steps):
@@ -727,22 +735,26 @@ def main():
     (folder / "kalm_rail_fit.mod").write_text(card + "\n")
     say(f"model card written to {folder / 'kalm_rail_fit.mod'}")
 
-    # compare the 0 -> 10 mA step; the two transistor runs go side by side, one ngspice thread each
-    errors, caps = [], ("100p", "500p")
+    # compare the 0 -> 10 mA step and the edge back; the two transistor runs go side by side, one ngspice thread each
+    errors, caps = {"undershoot": [], "overshoot": []}, ("100p", "500p")
     models = {cload: model_step(spice, vdd, card, cload) for cload in caps}
     if arguments.skip_transistors:
         for cload in caps:
-            say(f"model: undershoot {models[cload]:.1f} mV at {cload}F")
+            say(f"model: undershoot {models[cload]['undershoot_mv']:.1f} mV, overshoot "
+                f"{models[cload]['overshoot_mv']:.1f} mV at {cload}F")
     else:
         with ThreadPoolExecutor(max_workers=len(caps)) as pool:
             runs = {cload: pool.submit(transistor_step, spice, vdd, cload) for cload in caps}
             transistors = {cload: run.result() for cload, run in runs.items()}
         for cload in caps:
-            errors.append(measure.error_pct(models[cload], transistors[cload]))
-            say(f"{cload}F: undershoot {models[cload]:.1f} mV on the model, {transistors[cload]:.1f} mV on "
-                f"transistors ({errors[-1]:.1f} %)")
-    if errors:
-        print(f"undershoot_err_pct = {measure.worst(errors):.2f}")
+            for edge in errors:
+                model_mv, transistor_mv = models[cload][f"{edge}_mv"], transistors[cload][f"{edge}_mv"]
+                errors[edge].append(measure.error_pct(model_mv, transistor_mv))
+                say(f"{cload}F: {edge} {model_mv:.1f} mV on the model, {transistor_mv:.1f} mV on transistors "
+                    f"({errors[edge][-1]:.1f} %)")
+    for edge, values in errors.items():
+        if values:
+            print(f"{edge}_err_pct = {measure.worst(values):.2f}")
 
     # run the randomised record
     results = []

@@ -6,7 +6,7 @@
 module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
     inout VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST;
     electrical VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST;
-    electrical M, D, OVH, BS, S1, S2, SH;
+    electrical M, D, OVH, BS, S1, S2, SH, S3;
 
     // Defaults are the fit at tt, 1.80 V, 27 C, with the drawn blocks extracted; model/fit.py writes
     // a card for each corner.
@@ -76,7 +76,15 @@ module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
     parameter real tau_share = 0.2e-9;   // lag of that share (replica mirror)
     parameter real r_probe = 1e3;        // IBST volts per ampere of boost current
 
-    real ut, vg, vs, vd, vp, i_pass, i_cs, i_ota, dv, i_diode, fire, i_lim, i_b, vov;
+    // overshoot comparator and cut: the drawn comparator's own bench at tt, not fitted at each corner
+    parameter real v_os = 1.0454;        // threshold, TAP x 14/13
+    parameter real w_os = 2e-3;          // input range of its tanh
+    parameter real tau_os = 8e-9;        // lag that gives its 12-15 ns from threshold to OS
+    parameter real i_cut = 3.6e-6;       // gate sink while OS
+    parameter real k_cut = 0.9;          // share of the cut sourced into CCN
+    parameter real i_osink = 170e-6;     // VOUT sink while OS
+
+    real ut, vg, vs, vd, vp, i_pass, i_cs, i_ota, dv, i_diode, fire, i_lim, i_b, vov, cut;
     real q_gs;
 
     analog function real softplus;
@@ -90,7 +98,7 @@ module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
         end
     endfunction
 
-    // State nodes M, OVH, S1, S2 and SH hold a dimensionless state as a voltage through 1 mS, so that
+    // State nodes M, OVH, S1, S2, SH and S3 hold a dimensionless state as a voltage through 1 mS, so that
     // each is a first-order lag that ngspice integrates like any node.
     analog begin
         ut = $vt;
@@ -164,6 +172,14 @@ module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
         I(SH, VSS) <+ 1e-3 * (V(SH, VSS) - r_probe * i_b);
         I(SH, VSS) <+ 1e-3 * tau_share * ddt(V(SH, VSS));
         I(CCN, VSS) <+ k_share * V(SH, VSS) / r_probe;
+
+        // overshoot comparator: one lag, cut in 0..1 onto GATE, CCN and VOUT
+        I(S3, VSS) <+ 1e-3 * (V(S3, VSS) - 0.5 * (1.0 + tanh((V(VOUT, VSS) - v_os) / w_os)));
+        I(S3, VSS) <+ 1e-3 * tau_os * ddt(V(S3, VSS));
+        cut = V(S3, VSS);
+        I(GATE, VSS) <+ cut * i_cut * tanh(V(GATE, VSS) / 0.1);
+        I(VIN, CCN) <+ cut * k_cut * i_cut;
+        I(VOUT, VSS) <+ cut * i_osink * tanh(V(VOUT, VSS) / 0.1);
 
         // boost current for the benches
         I(IBST, VSS) <+ 1e-3 * (V(IBST, VSS) - r_probe * i_b);

@@ -5,13 +5,15 @@ of a sensor-interface chip: 1.62-1.98 V in, -40 to 105 C, 100-500 pF of core dec
 capacitor. The pass device is a native NMOS follower (nfet_03v3_nvt, common drain), so the error amplifier
 runs straight from the input with no charge pump. A continuous-time undershoot comparator fires a boost
 that charges the pass gate on a load step, a current-mode detector pulls the gate down on overshoot, an
-output sink takes the output back down when it stays high, and the comparator's offset is trimmed at
-start-up by a 5-bit successive-approximation search.
+output sink takes the output back down when it stays high, an overshoot comparator at 1.045 V fires a small
+cut on the gate and a sink on the output, and the undershoot comparator's offset is trimmed at start-up by a
+5-bit successive-approximation search.
 
 The whole circuit is hand-written transistor-level SPICE with its trim logic in SystemVerilog. The
-undershoot path (comparator, trim DAC, boost and pass array) is drawn by a Magic script, checked by DRC
-and LVS, extracted, and simulated extracted in every bench of the whole regulator; the other blocks are
-schematics with estimated wire loads.
+undershoot path (comparator, trim DAC, boost and pass array) and the overshoot comparator are drawn by
+Magic scripts, checked by DRC and LVS, extracted, and simulated extracted in every bench of the whole
+regulator; the other blocks, the cut among them, are schematics with estimated wire loads. The fast paths'
+second revision (a tapered boost, a cut with a floor) was built and set aside (doc/design-notes.md).
 
 ## Block diagram
 
@@ -29,6 +31,8 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
  │   comparator: INP = VSNS (TAP while CAL_EN), INN = TAP ─► COMP_N, COMP│
  │   trim_sar (CLK, RST_N, COMP) ─► TRIM[4:0], CAL_EN, BOOST_EN, CAL_DONE
  │   trim_dac: TRIM[4:0] ─► the comparator's trim                      │
+ │   os_comparator: VSNS·13/14 against TAP ─► OS (armed by BOOST_EN)   │
+ │   cut: while OS, 3.6 uA from GATE, CCN sourced, 170 uA from VOUT    │
  │   bias: IBIAS ─► NB, PB, BIAS_OK; bleed sink on VOUT                │
  └──────────── VSNS (sense line, tied to VOUT at the load) ── VOUT ──┴── C_L 100-500 pF, I_load 0-10 mA
 ```
@@ -42,11 +46,11 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 | `tb/` | the trim logic's search bench (Icarus and Verilator) and its reset test (Icarus) |
 | `flow/` | the trim logic's OpenROAD configuration, constraints and run script |
 | `model/` | the Verilog-A model (`kalm_rail.va`), its fit and record (`fit.py`) and their measurements (`measure.py`) |
-| `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off` and `dac_steps` hold one drawn block each; `sar_bench.sh` and `sar_flow.sh` run the logic's benches for signoff |
-| `layout/` | the Magic script of the undershoot path, one file a cell (`layout/common.tcl` has the shared procedures) |
-| `tools/` | gm/ID tables, the pass-array generator, the sweep report writer, the datasheet's plots (`plots.py`) |
+| `benches/` | plain ngspice decks, one a figure group; `comp_trigger`, `pass_headroom`, `boost_off`, `dac_steps`, `os_threshold` and `os_comparator` hold one drawn block each; `sar_bench.sh` and `sar_flow.sh` run the logic's benches for signoff |
+| `layout/` | the Magic scripts of the undershoot path and the overshoot comparator, one file a cell (`layout/common.tcl` has the shared procedures) |
+| `tools/` | gm/ID tables, the pass-array generator, the sweeps' and the record's report writers (they copy signoff's tables), the datasheet's plots (`plots.py`) |
 | `tests/` | pytest; `tests/cases/` inputs written here; `tests/faults/` the planted layout, logic and circuit faults |
-| `signoff/` | the two sign-off configurations, their locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
+| `signoff/` | the three sign-off configurations, the locked limits, the pending list; `signoff/sweeps/` the sweeps' configurations |
 | `doc/` | the datasheet and its curves, design review table, design notes, mismatch and crossing records, layout pictures |
 
 ## Results
@@ -151,20 +155,24 @@ there and pass here.
 
 ## Layout
 
-The undershoot path is drawn by `layout/*.tcl` (Magic with the kit's device generators; `make gds` writes
-build/gds, which is never committed) and checked by `signoff run signoff/undershoot.toml`: DRC in the
-kit's KLayout deck and Magic's full rules, LVS with netgen, and Magic's extraction, whose netlists every
-bench of the whole regulator simulates in place of the schematics.
+The undershoot path and the overshoot comparator are drawn by `layout/*.tcl` (Magic with the kit's device
+generators; `make gds` writes build/gds, which is never committed) and checked by `signoff run
+signoff/undershoot.toml` and `signoff run signoff/overshoot.toml`: DRC in the
+kit's KLayout deck and Magic's full rules, LVS with netgen, and Magic's extraction. Every bench of the whole
+regulator simulates the undershoot path's extractions in place of the schematics; the overshoot
+comparator's extraction runs in its own bench only.
 
 | cell | what is drawn | area (um2) |
 |---|---|---|
 | pass_array | 20 native units of 10 x 5 um, each in its own guard ring and native marker, metal3 straps for 10 mA | 2716.8 |
 | trim_dac | 85 W=2 L=4 sink units in a one-dimensional common centroid with end dummies, steering switches and input buffers | 8435.4 |
 | boost | limiter and replica side by side, the 15 pF and 11 pF buckets and the PB capacitor beside the row | 19662 |
-| comparator | input pair ABBA with end dummies, load and degeneration resistors interleaved, the fast path in one line | 114009 |
+| comparator | two rows of MOS, the input pair ABBA with end dummies, each matched resistor pair folded into one interleaved array (ABBA) with dummy bars, the MIMs beside them | 15597 |
+| os_comparator | one row of MOS with the pair ABBA around its tail, the 14-unit divider as one array with the upper unit near its middle and a dummy at each end, the two MIMs beside it | 5216 |
 
 ![pass array](doc/layout_pass_array.png) ![trim DAC](doc/layout_trim_dac.png)
 ![boost](doc/layout_boost.png) ![comparator](doc/layout_comparator.png)
+![overshoot comparator](doc/layout_os_comparator.png)
 
 The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
 
@@ -174,7 +182,7 @@ The pictures are made by `make layout-png` (KLayout, `layout/png.py`).
                       # calibration, then the load steps) and prints its figures
     make test         # CI: builds the logic and the layouts, runs pytest, signoff run on every configuration
                       # in signoff/, then prints signoff/pending
-    make gds          # the undershoot path's layouts (build/gds)
+    make gds          # the drawn blocks' layouts (build/gds)
     make layout-png   # the layout pictures in doc/
     make mc           # 200 fixed-seed mismatch samples of dc_load and trip at tt, ss_cold, ff_hot (doc/mismatch.md)
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.md)

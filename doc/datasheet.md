@@ -291,13 +291,21 @@ The following rows are open in signoff/pending and are printed unmet by every si
 |---|---|---|---|
 | Boost firings on the 0 to 10 mA edge | 1 | 2 at ss_cold | Both firings end before the output recovers, and the undershoot row is met. |
 | Gate pulled down within the 10 to 0 mA edge | 200 mV | 74 to 85 mV at ff_hot | The overshoot row is met, with 2.2 mV to spare at ff_hot, 1.62 V, 100 pF. |
-| First unity-gain crossing of the loop | 150 kHz | 115.5 to 137.0 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
-| Comparator delay, extracted | 6 ns | 6.05 ns at ff_hot | The drawn comparator alone meets 6 ns (5.91 ns). The undershoot row is met. |
-| Comparator delay and release with wiring | 4 ns | 4.6 to 6.1 ns | The same cause. |
+| First unity-gain crossing of the loop | 150 kHz | 115.3 to 132.9 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
+| Comparator delay, extracted | 6 ns | 6.11 ns at ff_hot | The drawn comparator alone meets 6 ns (5.91 ns). The undershoot row is met. |
+| Comparator delay and release with wiring | 4 ns | 4.8 to 6.1 ns | The same cause. |
 | Start-up peak with VREF 20 us late | 1050 mV | 1052.5 mV at ff_hot, 500 pF | Bring VREF up with VIN. |
-| 0 to 10 mA step during calibration | 150 mV | 164 to 296 mV | Hold the core idle until CAL_DONE. |
-| Overshoot over the model's random load record | 150 mV | 161.4 mV at tt, 213.6 mV at ff_hot, 197.0 mV at ff_hot, 1.62 V | Bursts of short load steps stack the boost's lifts. Keep bursts a few microseconds apart. |
-| Boost conduction after recovery over the model's record | 0 ns | 37.0 ns at ff_hot, 29.9 ns at ff_hot, 1.62 V | The transistor load steps meet 0 ns at every corner and crossing. |
+| 0 to 10 mA step during calibration | 150 mV | 164 to 297 mV | Hold the core idle until CAL_DONE. |
+| Load-step overshoot with 20 % margin | 120 mV | 139.1 mV at ff_hot, 147.7 mV at ff_hot, 1.62 V | Row 2's 150 mV is met. |
+| Back within 1 % after a 0 to 10 mA edge | 2 us | 2.7 to 3.0 us at 500 pF | At 100 pF the output does not leave the band for long. |
+| Back within 1 % after a 10 to 0 mA edge | 2 us | 4.1 to 5.3 us | The output comes down on the loop alone. |
+| Gate below its no-load level after a falling edge | 10 mV | up to 25.3 mV at 500 pF | The loop winds the gate down while the output is high. |
+| Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV | 157.0 mV at tt, 204.9 mV at ff_hot, 235.9 mV at ff_hot, 1.62 V | Each edge fires the boost and the lifts stack. Keep load pulses a few microseconds apart. |
+| Burst of 0 to 1 mA pulses, 500 pF | 150 mV | 161.3 mV at ff_hot | One firing lifts more than a 1 mA edge needs. |
+| Supply dip to 1.2 V for 5 us, 1 and 10 mA | 150 mV | 1.306 V at tt, 1.380 V at ff_hot as the supply returns | The gate follows the supply at high frequency. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
+| Supply edge 1.62 to 1.98 V in 1 us, 10 mA | 150 mV | 166.5 mV at ff_hot | The same cause. Slow the supply's edges. |
+| Overshoot over the model's random load record | 150 mV | 166.1 mV at tt, 204.3 mV at ff_hot, 195.8 mV at ff_hot, 1.62 V | The same bursts as above, on the model. |
+| Boost conduction after recovery over the model's record | 0 ns | 18.2 ns at ff_hot, 40.7 ns at ff_hot, 1.62 V | The transistor load steps meet 0 ns at every corner. |
 
 At the crossings of the ranges (doc/crossings.md, run once outside CI on the same circuit), no run failed and
 the undershoot stays within 116.8 mV. There the boost fires twice at three more crossings, the comparator delay

@@ -409,3 +409,236 @@ ss (1.62 V, -40 C, res and cap high), made while designing; the CI figures are i
   built (3.9 to 9.0 % over the three corners, 5.3 % at ff_hot, 1.62 V) and the agreement row is the one
   that sees a boost too weak for it.
 
+
+## The fast paths, second revision (not integrated)
+
+The second revision was built and run in full: a tapered boost without a bucket (a VSNS/TAP pair on a
+switched tail, its TAP side mirrored into the gate, a release hysteresis on IB), the overshoot comparator, a
+cut steered by the gate against a replica floor F with its floor side drawing the VOUT sink, and a hold-off of
+the overshoot path after each boost firing. It was drawn (the boost with its cut, DRC and LVS clean) and run
+through signoff. It did not beat the circuit it was to replace, so it was set aside; the overshoot comparator was kept,
+and later drives a plain cut in the regulator (see "The overshoot comparator path in the regulator"). The entries below are the
+attempts, each with its cause.
+
+Runs named here are quick decks as in "Corners and crossings of the main loop": the trim code held at 10000,
+0 -> 10 mA -> 0 with 100 ns edges, at tt, ff (1.62 V, 105 C) and ss (1.62 V, -40 C), 100 pF unless named. The
+drawn pass array, trim DAC and comparator are extracted, the boost is its schematic. Early runs used a
+behavioural overshoot comparator (a tanh at 14/13 of TAP through 8 ns), later ones the transistor cell.
+
+### The revision against the circuit it was to replace
+- Run: signoff sim of load_step on the revision (the boost with its cut drawn and extracted, the overshoot
+  comparator schematic, calibrated trim), before the hold-off and the weaker taper: at ff_hot, 1.62 V,
+  100 pF the overshoot was 146.1 mV (147.7 mV on the circuit as it stands), at ff_hot 100 pF the boost
+  conducted 26.8 ns after recovery (r2_boost_release, met at 0 ns by the circuit as it stands) and fired 10
+  times on the rising edge, at tt 500 pF 29.3 ns; at ss_cold 100 pF the gate wound 24.5 mV below its no-load
+  level and the falling edge took 3.5 us to come back within 1 %.
+- With the hold-off and the taper at l = 8 (quick decks) the ring between the paths was gone, but the cut
+  still stopped 25-54 mV below the no-load level at 500 pF, the falling edge still took 2.5-5.7 us, and the
+  boost fired two or three times on some edges.
+- Run: the bucket boost kept and only the cut, its floor, the hold-off and the overshoot comparator added
+  (quick decks): at ff, 500 pF the output overshot 210 mV after the rising edge and 261 mV after the falling
+  one, with 19 boost and 18 overshoot-comparator firings on the rising edge; the bucket's lift is larger than
+  the taper's, and the hold-off's 300 ns does not cover it.
+- Cause, common to all: a cut that stops at the no-load floor is right only when the load has gone. When
+  the overshoot comes from the boost's own lift the load is still there, and the cut drags the gate far below
+  the loaded level before the comparator lets go. The revision needs a cut whose depth follows the overshoot
+  (tapered from the comparator's first stage) or a floor that follows the load, and a boost whose taper keeps
+  its phase margin at 500 pF (FR3); neither is built.
+
+### The cut's native pair conducted backwards
+- Seen: ff, the cut made the gate rise 269 mV after the falling edge instead of pulling it down.
+- Cause: native devices (Vt -0.27 V at tt, -0.46 V at ff, 105 C) hold their common source above their gates,
+  so the gate side's device ran from the tail node into GATE.
+- Fix: the cut's pair in nfet_01v8_lvt. Its tail node now sits 0.2-0.4 V below the gate.
+
+### A diode-connected native replica gives no floor
+- Seen: F sat 0.6 mV above VOUT while the gate rested 458 mV below it (ff).
+- Cause: with Vt below zero, a native with its gate on its drain is in triode at Vds = Vgs, near 0 V.
+- Tried: a follower from the replica's drain to F. Its Vgs would have to be 0.56 V at ff and at ss alike,
+  and neither a thin nor a thick device holds that over the corners (native Vgs at the bleed's density is
+  -0.09 V at ss, -0.46 V at ff).
+- Fix: the replica's drain on VIN, its source held at VREF by a small lvt PMOS-pair amplifier driving its
+  gate. F now sits within 0.5 mV (ff), 3 mV (tt) and 7 mV (ss) of the resting gate.
+
+### Idle paths leaked into the gate and into CCN
+- Seen: ff, no load, before any edge: the output at 1.052 V and 235 uA from the supply.
+- Cause: the tails were off but their pairs still had a path: from VIN through the floor side into the tail
+  node and through the gate side's device into GATE (0.6 uA), and from CCN into the boost's tail node.
+- Fix: each path switched where it meets the gate or CCN (the cut at its gate-side drain, the boost at its
+  mirror output), those switches standard-Vt with L = 0.5.
+
+### The boost's CCN sink ran ahead of its feed
+- Seen: tt, the output fell to 0.536 V within 50 ns of the rising edge; CCN fell 640 mV and dragged the gate
+  down.
+- Cause: the CCN side was a device on the taper's own tail, so it sank at once, while the feed still had to
+  turn on its PMOS mirror.
+- Fix: the CCN sink is a 3/4 copy of the switched mirror output into an NMOS mirror of 1.2, so it follows
+  the feed's own turn-on.
+
+### The boost and the cut fired each other at 500 pF
+- Seen: ff, 500 pF: about 300 firings of each path over 10 us after the rising edge, the output ringing
+  between 0.95 and 1.07 V in 40 ns cycles (tt, 500 pF did the same before the taper was weakened).
+- Cause: the boost's lift overshoots V_OS, the cut then drags the loaded gate towards the no-load floor, the
+  output falls below the trip and the boost fires again.
+- Tried: the taper's tail resistor l = 2, 5, 8 and 12 (the ring stayed at ff, 500 pF; undershoot at 100 pF
+  rose from 116 to 132 mV); the release hysteresis at one, one half and no NB unit (no change); the CCN share
+  at 0.67, 0.83, 1.05 and 1.2 (each worse than 0.9, up to 500 firings).
+- Fix: hold_off keeps the overshoot comparator disarmed while the boost fires and for about 300 ns after.
+  With the tail at l = 8 (ff at 100 and 500 pF, tt and ss at 500 pF): the ring is gone; on the rising edge
+  at 500 pF the boost fires two times at ff, once at tt and three times at ss, and the overshoot comparator
+  three times at ff and not at tt or ss; undershoot 73-127 mV, overshoot 57-83 mV.
+
+### The cut stops below the no-load level
+- Seen: gate_windup 8-13 mV at 100 pF and 25-54 mV at 500 pF (ss, ff).
+- Cause: the cut's pair shares its tail by the gate's distance from F, so with the floor side four times as
+  wide it still carries a fifth of the tail at the floor, and it keeps cutting until the overshoot
+  comparator lets go, longer at 500 pF.
+- Tried: F raised to the replica at three times the bleed's density: windup 31 and 25 mV at 500 pF, but the
+  falling edge's recovery at ff, 100 pF went from 1.6 to 4.6 us, since the output then settles high.
+- Left open: a cut that stops at F whatever the tail (a latch on F's side, or a cut tapered by the overshoot).
+
+### The overshoot detector still earns its current
+- Run: the detector removed and its 3.9 uA gate sink moved into ea_cs: overshoot 108-121 mV (52-82 mV with
+  it), the boost firing on the falling edge at every corner, windup up to 70 mV. The detector stays; it
+  pulls the gate on the edge itself, before the output reaches V_OS.
+
+### The overshoot comparator: low current, speed and offset
+- Poly loads of 250 kOhm on its first stage added about 4 ns of lag: an lvt PMOS mirror instead.
+- A sink on Z switched with the tail boost glitched OS: the sink acts at once, the boost reaches X only
+  through the mirror. No switched sink on Z.
+- A symmetric amplifier with x2 lvt mirrors took 12.5 ns: a single-ended first stage with a second stage.
+- 2 uA of extra tail while OS is high gave 8-11 mV of hysteresis, because the second stage did not trip at
+  the first stage's balance. A second stage that copies xm6 (the same type and size) trips there, and 0.75
+  NB unit gives 1.2-3.5 mV.
+- An lvt second stage at L = 0.35 tripped at rest at ff, 105 C (V_OS 1003.8 mV, 7.7 uA): it conducts about
+  0.3 V below VIN, where X rests. L = 0.5 and the copy of xm6 fixed it; its sink is 1.5 NB units, since xm6's
+  DIBL tripped it 5 mV early at ff.
+- The bench's DC sweep read the hysteresis as negative under signoff (gmin stepping lost OS's state at each
+  point): a slow transient ramp instead.
+- Clamps on X (a native to D, a native and an lvt to a floor) each stopped OS firing or held X too low.
+- Left open: V_OS sigma is about 8 mV over 20 samples (sample 11 outside 1030-1060 mV at every corner).
+  A degenerated mirror brought sigma to 2.8 mV, a 4x mirror to 3.4 mV, but each added 1-10 ns of delay
+  (the first stage integrates onto X: Gm is fixed near 30 uS by the 3 uA budget, and X must swing 0.5 V).
+  Drawn (5216 um2, DRC and LVS clean), the extracted delay was 17.8-24.6 ns, and OS did not fire at all on
+  the 8 mV/ns ramp that turns 40 mV above V_OS.
+
+### The drawn overshoot comparator is slow
+- Seen: at tt on the 4 mV/ns ramp, extracted, X reached D 11.5 ns after the threshold (4.4 ns on the
+  schematic), Z reached 0.9 V at 22.2 ns (7.6 ns) and OS fired at 24.6 ns (8.2 ns). DIV itself lagged TAP
+  by only 0.39 ns, so the divider's compensation was not the cause.
+- Cause: X rests about 86 mV below VIN and must fall about 0.45 V on a pull that grows with the overdrive
+  from a tail of about 2 uA, and Z must rise 0.9 V against its sink. Each fF on X, D or Z costs 0.4-0.8 ns.
+- Tried, each run through signoff sim with the cell extracted:
+  1. The row reordered so that D spans only xm2, xm5 and xm6 and X only xm6, xm1 and xm7, the pair as two
+     single devices of W/L 3/2 (the same 6 um2 of gate), X, D and Z on the lowest tracks, the MIMs under
+     the divider's DIV end, the tail at 2.25 NB units: wiring on X, D and Z from 13, 12 and 11 fF to 5.3,
+     7.1 and 8.2 fF; delay 12.9 ns at tt and 12.0 ns at ff_hot, 13.4 ns at ss_cold on the 4 mV/ns ramp,
+     where the 8 mV/ns ramp still never fires.
+  2. As 1 with the bottom MIM at 4.4 um and the second stage's sink at W/L 1.5/2: Z only from 8.2 to 7.6
+     fF, and the weaker sink made the release 15.5 ns at tt and 17.6 ns at ss_cold.
+  3. As 1 with the bottom MIM at 4.4 um (the cell as it stands): 11.8-13.3 ns, release 14.5-15.2 ns, V_OS
+     1044.2-1045.7 mV, 2.76 uA at tt; at ss_cold the 8 mV/ns ramp still does not fire OS.
+- On the schematic with 3 fF added on each node: a larger xm7 and sink, xm7 cascoded on PB, a tail boost
+  from X, a skewed NAND and a long-L mirror gave 0.3-1.3 ns each, nothing, or broke another figure (V_OS
+  1026 mV at ff_hot, 3.1 uA).
+- Left open: a first stage in which X swings far less (a clamped or low-swing load), or more than 3 uA at
+  rest; only then is there delay to spend on a larger mirror for V_OS's mismatch (8.7 mV sigma extracted,
+  10 of 60 samples outside the window).
+
+### A measure that finds nothing voids the whole run
+- Seen: under signoff, the sample runs of the comparator's bench gave no V_OS at all where the 8 mV/ns
+  ramp did not fire OS, although the slow ramp had measured it.
+- Fix: the threshold and hysteresis have their own deck, benches/os_threshold.sp, and the delay bench
+  keeps the slow ramp only for its crossing levels.
+
+## The overshoot comparator path in the regulator
+
+The overshoot comparator, armed with the boost (BOOST_EN), fires a plain cut (ip/cut.sp): three NB units
+(about 3.6 uA) sink the gate, 2.7 PB units source CCN beside them, and a sink of 160-180 uA pulls VOUT.
+There is no floor, the bucket boost, the detector and the OVH sink are as they were, and the tapered boost
+of the second revision is not in. The entries below are the steps that set those sizes.
+
+### The cut's current, first on quick decks
+- Run: the signoff run's own decks (drawn blocks extracted, the overshoot comparator as its schematic)
+  with the comparator and the cut added, at ff_hot unless named. Without the cut: overshoot 139.1 and
+  118.5 mV at 100 and 500 pF, dip 380.4 mV, 0 -> 10 mA burst 157.0 mV at tt.
+- No CCN share, ten units, sink W = 50: the runs at 100 pF and in the burst crawled, the cut and the stage
+  taking turns on the gate.
+- Ten units, CCN at 0.9, sink W = 50 (80-90 uA): overshoot 100.2 and 68.5 mV, dip 105.0 mV with no
+  firing after it, burst 100.4 mV; the gate 62 mV below its no-load level at ss_cold, 100 pF. Sink W = 20:
+  entry after the falling edge 146-273 ns, but the gate 36-127 mV below its level and 13 firings after
+  recovery in the burst. Five units, sink W = 100: entry after the rising edge 2.2 us at 100 pF.
+- Ten units, CCN at 0.9, sink W = 100 (160-180 uA, the architecture's 125 uA at least): overshoot 88.5
+  and 66.9 mV, dip 105.0 mV, burst 80.6-99.4 mV.
+
+### Ten units rang with the boost once the comparator was drawn
+- Seen: signoff run of the whole regulator with ten units and the comparator extracted (11.8-13.3 ns
+  against 6-8 ns on its schematic): at tt, 500 pF and at ff_hot, 100 and 500 pF the boost and the cut fired
+  each other 68-91 times after the rising edge, the boost conducted 363-681 ns after recovery
+  (r2_boost_release) and the overshoot was 132-137 mV.
+- Cause: the bucket's one firing over-lifts; the late comparator lets ten units drag the loaded gate down
+  until the output falls through 970 mV.
+- Tried: a hold-off that disarmed the comparator while the boost fires and for about 300 ns after (one
+  PB unit on 0.36 pF): the ring stayed (42-43 firings) and the overshoot rose to 139.9-160.2 mV.
+- Fix: three units. I x t_release is then 0.05 pC against (C_gate + Cc) x 50 mV = 0.45 pC (FR3), and on
+  the same decks with the comparator extracted: overshoot 103.3 and 86.6 mV at ff_hot (139.1 and 118.5
+  before), 73.8 mV at tt, 500 pF, boost conduction after recovery 0 ns, one firing per edge, burst 127.2
+  mV at tt, dip 191.8 mV at ff_hot. The price: after the rising edge at ff_hot, 100 pF the output now
+  returns into 1 % in 2.27 us (0 before), since the cut holds it just under V_OS after the lift.
+- Also seen: with ten units the cut moved the boost's sense node, and the bench read 2.7-4.6 uA through
+  the sense resistor (1 % of the peak is 2.7 uA) as firings on the falling edge while COMP_N stayed high.
+  With three units no such count was seen.
+
+## Supply transients
+
+### The supply dip and the 1 us supply edge (CR8)
+- Seen: signoff run of line_step with the dip: as the supply returns from 1.2 V, the output reaches
+  1.306 V at tt and 1.380 V at ff_hot, 10 mA (1.223 V at ss_cold). The output holds 0.96-1.00 V while the
+  supply is low. The 1.62 -> 1.98 V edge in 1 us at ff_hot lifts it by 166.5 mV.
+- Run: the ff_hot deck with the gate's branches measured over the 1 us edge: the gate rises 144 mV and
+  the output 155 mV, so the follower keeps its Vgs within 12 mV. OUT1 rises 0.31 V with the supply
+  through C1 and CCN 0.27 V behind Rz, and through Cc it drags the gate. The extra currents into the gate
+  are small and cancel (xm6 +1.25 uA, Cc +0.9 uA, the pass device +0.07 uA, the detector's sink -2.15 uA).
+  The gate's own capacitance to ground is small, so it sits at the weighted mean of the nodes it couples
+  to, CCN through Cc above all. In the dip, the gate at ff_hot goes from 0.878 V to 0.992 V while the
+  supply is low and peaks at 1.330 V as the supply returns.
+- Tried, on the ff_hot deck, line edge and dip at 10 mA:
+  1. A feed-forward sink: a MIM from VIN into a diode of its own idling at about 0.13 uA from PB, copied
+     ten times onto the gate: 1 pF gave 165.3 and 368.7 mV, 2 pF gave 164.3 and 318.9 mV, and 1 pF copied
+     twenty times gave 175.8 and 402.7 mV (166.5 and 380.4 mV without it).
+  2. C1 from 5 pF to 10, 15 and 25 pF, so that OUT1 follows the supply more closely: 157.7, 150.6 and
+     139.8 mV on the edge, 371.1, 353.0 and 329.6 mV in the dip, with the boost firing two or three times
+     after recovery instead of once.
+- Cause, as far as run: the gate is tied to the supply at high frequency through the compensation (C1,
+  Rz, Cc) and the follower only follows it. A fix has to pull the gate down as fast as the supply rises.
+  The cut on the overshoot comparator does so, within the current that keeps it clear of the boost
+  (see "The overshoot comparator path in the regulator"). The stretch row r4_psr_1m (9.4-11.2 dB at 1 MHz
+  against 20 dB) is the same weakness in small signal.
+
+## Layout
+
+### The compact comparator layout did not shorten its delay (CR1)
+- Seen: the comparator redrawn as two rows of MOS under interleaved resistor arrays, 15,597 um2 (was
+  114,009 um2), DRC and LVS clean: comp_delay at ff_hot 6.11 ns with a 4.81 ns release (was 6.05 and 4.63),
+  at tt 5.82 and 4.93 ns, at ss_cold 4.98 and 5.54 ns (signoff sim, extracted).
+- Cause: the wiring on the slow nodes, not the block's size. Removing the comparator's wiring capacitance in
+  the composed ff_hot deck gives 2.37 ns; removing it from one group at a time gives 4.88 ns (X1, X2),
+  4.79 ns (Y, D5, G8) and 5.22 ns (Z chain). Compacting cut those nets by only 10-25 %, to 11-13 fF each,
+  because every pin is lifted to metal3 and routed through shared channels.
+- Tried: a free track beside each fast net (X1 to X2 coupling from 2.56 to 1.48 fF, but Y rose to 16.1 fF
+  and Z2 to 23.2 fF); stage 2 reordered (no gain).
+- Left open: a hand-drawn core for the pair, loads, stage 2 and the first inverter, wired on li and metal1.
+
+### The boost redrawn for the revision (set aside with it)
+- The kit's generator drew L = 0.15 devices of two fingers with one gate open (LVS showed a device with a
+  floating gate): xmcx, xmcd and xmco are drawn as one finger each.
+- One track for each supply made the track ordering loop: VIN and VSS have a track on each side of the channel.
+- Two vias of one net 0.3 um apart broke the via2 spacing: the second pin joins the first via on metal3.
+
+## Sweeps
+
+### A sweep of the crossings dropped every sampled row
+- Seen: `signoff sim --samples 0` at a crossing judges no row that has samples, so row 1's dc_load rows,
+  r7_trip and dr10_search_ok went unjudged in make crossings.
+- Fix: the crossings configuration carries plain copies of them (`*_nominal`), and a test checks that each
+  copy has the figure and limits of its row.
