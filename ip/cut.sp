@@ -10,7 +10,7 @@ xmcg SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=1
 
 * CCN source at 0.9 of the gate sink, so that Cc's charge moves with the gate
 * Without it the stage took the cut back through Rz and the two chattered.
-xmsc CCN OS_N SC VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsc CCN OS_N SC VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.5: at 0.15 its leak at 105 C set the output 0.9 mV low
 xmcc SC PB VIN VIN sky130_fd_pr__pfet_01v8 w=10.8 l=4 ad=3.13 as=3.13 pd=22.38 ps=22.38 $ 2.7 PB units
 
 * output sink while OS, 160-180 uA, off at rest

@@ -55,59 +55,87 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit c17eb70 (2026-12-25; exit 0, pytest 72 passed,
-SIGNOFF OPEN and SIGNOFF PASS); every transistor figure equals that of the runs of 0282257 and 3701c97 on
-the same circuit, and the runs of 38a00f8, 2f520a7 and ad362ac (pytest 73 passed) gave the same table
-again. Every bench
-simulated pass_array, trim_dac, boost and comparator as extracted by Magic from their layouts (the run
-folders' cells.spice) and the other five blocks as schematics with estimated wire loads, although
-signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C; "worst" is the worst over
-the three locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast, 1.98 V, 105 C), the locked
-crossings, the loads and capacitances each row sets, and its mismatch samples.
+Figures from the clean-clone run of `.ci/run` on commit CIHASH (2026-12-26; CIRESULT). Every bench
+simulated pass_array, trim_dac, boost, comparator and os_comparator as extracted by Magic from their layouts
+(the run folders' cells.spice) and the other six blocks, the cut among them, as schematics with estimated
+wire loads, although signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C;
+"worst" is the worst over the three locked corners (tt; ss_cold: slow, 1.62 V, -40 C; ff_hot: fast, 1.98 V,
+105 C), the loads and capacitances each row sets, and its mismatch samples.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.63-999.64 mV | 999.60 mV, ss_cold | met |
-| 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 996.52 / 1001.84 mV | met |
-| 1: boost current at rest, 20 samples | at most 1 uA | 4.0e-6 to 4.4e-6 uA | 8.3e-6 uA, ff_hot | met |
-| Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 573.2 mV | 475.9 mV, ss_cold | met |
-| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 61.0 (500 pF), 93.0 mV (100 pF) | 109.9 mV, ff_hot 100 pF; 114.7 mV at 1.62 V | met |
-| 2: overshoot (either edge) | at most 150 mV | 87.5-107.1 mV | 139.1 mV, ff_hot 100 pF; 147.8 mV at 1.62 V | met |
+| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.62-999.64 mV | 998.77 mV, ff_hot | met |
+| 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 995.99 / 1001.63 mV | met |
+| 1: boost current at rest, 20 samples | at most 1 uA | 4.0e-6 to 4.5e-6 uA | 8.5e-6 uA, ff_hot | met |
+| Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 573.1 mV | 475.9 mV, ss_cold | met |
+| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 62.2 (500 pF), 95.2 mV (100 pF) | 109.0 mV, ff_hot 100 pF; 114.1 mV at 1.62 V | met |
+| 2: overshoot (either edge) | at most 150 mV | 73.9-80.3 mV | 103.6 mV, ff_hot 100 pF; 112.8 mV at 1.62 V | met |
 | 2: boost conduction after the output recovers to 1 % | 0 ns | 0 ns | 0 ns at every corner, and at ff_hot 1.62 V | met |
-| 3: phase margin, every crossing, 0 / 100 uA / 10 mA, 100 / 500 pF | at least 45 deg | 60.8 deg | 46.7 deg, ff_hot 500 pF no load; 54.6 deg at ss_cold 1.98 V | met |
-| 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot 100 pF | met |
-| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.54 dB | 9.45 dB, ff_hot 500 pF | stretch, missed |
-| 5: quiescent current, no load | at most 60 uA | 51.31 uA, and 1.0-1.3 uA for the trim logic at 1 MHz | binds at typical | met |
-| 6: start-up settling to 1 % | at most 100 us | 14.65-14.74 us | 15.75 us, ff_hot no load | met |
+| 3: phase margin, every load, 100 / 500 pF | at least 45 deg | 61.7 deg | 47.8 deg, ff_hot 500 pF no load; 54.7 deg at ss_cold 1.98 V | met |
+| 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot | met |
+| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.48 dB | 9.41 dB, ff_hot 500 pF | stretch, missed |
+| 5: quiescent current, no load | at most 60 uA | 54.96 uA, and 1.0-1.3 uA for the trim logic at 1 MHz | binds at typical | met |
+| 6: start-up settling to 1 % | at most 100 us | 15.04-15.36 us | 16.23 us, ff_hot no load | met |
 | 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
-| 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.97-970.65 mV | 967.56 / 974.40 mV | met |
-| 7: trip before calibration (reported) | | 961.5-973.8 mV | 961.5-977.4 mV | reported |
-| 7: trip with the code found at the other end of -40 to 105 C, 5 samples | 962-978 mV | 964.01-970.90 mV | 964.01 mV | met |
-| Comparator threshold to COMP_N, whole regulator's bench (drawn) | at most 6 ns | 5.59 ns | 6.05 ns, ff_hot | missed, listed |
-| Comparator threshold to COMP_N, drawn comparator alone with the boost's switch | at most 6 ns | | 5.91 ns, ff_hot (signoff/undershoot.toml) | met |
-| Comparator threshold to COMP_N and release, with wiring (CR1) | at most 4 ns | 5.59 / 4.91 ns | 6.08 / 5.64 ns | missed, listed |
-| Comparator supply current at rest | at most 14 uA | 13.35 uA | binds at typical | met |
-| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1011.5-1018.3 mV | 1029.4 mV, ff_hot 500 pF | met |
-| Start-up peak with VREF 20 us late | at most 1050 mV | 1041.5 mV | 1052.5 mV, ff_hot | missed, listed |
-| Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.5-1002.0 mV | 1002.0 mV | met |
-| Boost firings on the 0 -> 10 mA edge | at most 1 | 1 | 2, ss_cold | missed, listed |
+| 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.88-970.45 mV | 967.78 / 974.36 mV | met |
+| 7: trip before calibration (reported) | | 958.1-976.8 mV | 958.1-979.4 mV | reported |
+| 7: trip with the code found at the other end of -40 to 105 C, 5 samples | 962-978 mV | 962.69-970.21 mV | 962.69 mV | met |
+| Comparator threshold to COMP_N, whole regulator's bench (drawn) | at most 6 ns | 5.82 ns | 6.11 ns, ff_hot | missed, listed |
+| Comparator threshold to COMP_N, drawn comparator alone with the boost's switch | at most 6 ns | | 5.93 ns, ff_hot (signoff/undershoot.toml) | met |
+| Comparator threshold to COMP_N and release, with wiring (CR1) | at most 4 ns | 5.82 / 4.93 ns | 6.11 / 5.54 ns | missed, listed |
+| Comparator supply current at rest | at most 14 uA | 13.24 uA | binds at typical | met |
+| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1010.7-1017.4 mV | 1028.0 mV, ff_hot 500 pF | met |
+| Start-up peak with VREF 20 us late | at most 1050 mV | | 1052.4 mV, ff_hot | missed, listed |
+| Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.8-1002.2 mV | 1002.2 mV | met |
+| Boost firings on the 0 -> 10 mA edge | at most 1 | 1 | 2, ss_cold 500 pF | missed, listed |
 | Boost conduction after recovery, 0 -> 1 mA into 500 pF | 0 ns | 0 ns | 0 ns | met |
-| Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 74.4 mV, ff_hot 500 pF | missed, listed |
-| First unity-gain crossing | at least 150 kHz | 118.9-125.3 kHz | 115.5 kHz, ff_hot 500 pF | missed, listed |
-| Output with CLK stopped | 990-1010 mV | 999.63-999.64 mV | 999.60 mV | met |
-| 0 -> 10 mA during calibration, boost off | at most 150 mV | 224.9 mV | 296.0 mV, ff_hot | missed, listed (CAL_DONE is power-good) |
+| Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 92.4 mV, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing | at least 150 kHz | 119.2-125.1 kHz | 115.9 kHz, ff_hot 500 pF | missed, listed |
+| Output with CLK stopped | 990-1010 mV | 999.62-999.64 mV | 998.77 mV | met |
+| 0 -> 10 mA during calibration, boost off | at most 150 mV | 225.3 mV | 293.7 mV, ff_hot | missed, listed (CAL_DONE is power-good) |
+
+The fast paths, bursts and the supply (the project's own rows for the design review's CR7-CR11 and FR1-FR5;
+the same run, "1.62 V" is ff_hot at the low end of the supply):
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| 2 with 20 % margin: undershoot | at most 120 mV | 62.2-95.2 mV | 109.0 mV; 114.1 mV at 1.62 V | met |
+| 2 with 20 % margin: overshoot | at most 120 mV | 73.9-80.3 mV | 103.6 mV; 112.8 mV at 1.62 V | met |
+| Back within 1 % after the 0 -> 10 mA edge | at most 2000 ns | 0 (100 pF), 2420 ns (500 pF) | 2483 ns, 1.62 V 500 pF | missed, listed |
+| Back within 1 % after the 10 -> 0 mA edge | at most 2000 ns | 4275-4615 ns | 4615 ns, tt 500 pF | missed, listed |
+| Gate below its no-load level after the falling edge | at most 10 mV | 6.4-12.8 mV | 24.0 mV, ff_hot 500 pF | missed, listed |
+| Burst of 0 -> 10 mA pulses into 100 pF: peak against 1.000 V | at most 150 mV | 126.7 mV | 145.0 mV; 153.7 mV at 1.62 V | missed at 1.62 V, listed |
+| Same burst: dip against 1.000 V | at most 150 mV | 95.5 mV | 110.8 mV; 116.6 mV at 1.62 V | met |
+| Same burst: boost firings on one edge, and after recovery | at most 1, and 0 | 1, 0 | 2 at ss_cold, 0 | missed, listed |
+| Same burst: gate below its no-load level | at most 10 mV | 37.4 mV | 37.4 mV | missed, listed |
+| Burst of 0 -> 1 mA pulses into 500 pF: peak, firings after recovery | at most 150 mV, 0 | 76.6 mV, 0 | 105.6 mV, 0 | met |
+| Supply dip to 1.2 V for 5 us, 1 and 10 mA: output against 1.000 V | at most 150 mV | 116.4 / 160.0 mV | 191.8 mV, ff_hot 10 mA; 67.2 mV from 1.62 V | missed, listed |
+| Same dip: boost firings after recovery | 0 | 0 / 1 | 1 at tt and ff_hot | missed, listed |
+| Supply 1.62 -> 1.98 -> 1.62 V in 1 us at 10 mA: output against 1.000 V, firings after recovery | at most 150 mV, 0 | 88.1 mV, 0 | 96.9 mV, ff_hot, 0 | met |
+| Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 11.0 % | 25.3 %, ss_cold; 1.7 % at 1.62 V | missed at ss_cold, listed |
+| Overshoot comparator supply current, with its divider (iq bench) | at most 6 uA (the architecture's budget) | 3.74 uA | binds at typical | met |
+
+The overshoot comparator alone, drawn and extracted (`signoff run signoff/overshoot.toml`, the same CI run):
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| Threshold V_OS on a slow ramp, 20 samples a corner | 1030-1060 mV | 1045.4 mV | 1026.8 / 1064.4 mV (10 of 60 outside) | missed, listed |
+| Hysteresis | 0-5 mV | 1.89 mV | 4.23 mV, ff_hot | met |
+| Threshold to OS, 4 and 8 mV/ns ramps | at most 10 ns | 13.3 ns | 11.8 ns at ff_hot; no firing on the 8 mV/ns ramp at ss_cold | missed, listed |
+| Release, the same ramps turning 40 mV above V_OS | at most 15 ns | 14.5 ns | not measured at ss_cold (no firing) | missed, listed |
+| Supply current at rest | at most 3 uA | 2.76 uA | binds at typical | met |
 
 One boost firing lifts the gate by a bounded charge, which at 500 pF is more than the step needs: 1 us after a
-rising edge the output stands 27-114 mV high (124 mV after a 1 mA edge at ff_hot) and the loop brings it back
-within 1 % in about 3 us. This is within row 2's overshoot limit and stays open in the review table (CR4).
+rising edge the output stands 5-43 mV high, the overshoot comparator's cut holds it just under 1.045 V, and the
+loop brings it back within 1 % in 2.3-2.5 us (the recovery rows above, listed; CR4).
 
-The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md (the 200-sample runs predate
-the boost's present sizes of 0bc2f5e: the boost carries no current in dc_load and none in trip, and CI's own 20
-samples a corner ran on the present circuit); the design review's
-findings, each with its run and figure, are in doc/design_review.rst; every failure met while designing
-is in doc/design-notes.md, and the datasheet is doc/datasheet.md.
+The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md; both predate the overshoot
+comparator and its cut (the 200-sample runs also the boost's present sizes of 0bc2f5e), and CI's own 20 samples
+a corner ran on the present circuit. The design review's findings, each with its run and figure, are in
+doc/design_review.rst; every failure met while designing is in doc/design-notes.md, and the datasheet is
+doc/datasheet.md.
 
-The trim logic has its own benches, which no analog corner bears on (clean-clone CI run of c17eb70, the same figures as 3701c97):
+The trim logic has its own benches, which no analog corner bears on (the same CI run; the figures have not changed since 3701c97):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -120,26 +148,28 @@ The trim logic has its own benches, which no analog corner bears on (clean-clone
 
 The logic's supply current at 1 MHz, from the flow's power report with its default switching activity, is
 1.31 uA at the slow corner (ss, 100 C, 1.60 V; 0.52 uA of it leakage) and 1.00 uA at the fast corner (ff,
--40 C, 1.95 V). The transistor benches run the logic in d_cosim, which draws nothing, so row 5's 51.31 uA
-leaves it out: with it the regulator draws about 52.6 uA.
+-40 C, 1.95 V). The transistor benches run the logic in d_cosim, which draws nothing, so row 5's 54.96 uA
+leaves it out: with it the regulator draws about 56.3 uA, 3.7 uA under the limit.
 
 The Verilog-A model (model/kalm_rail.va) is fitted at each corner from short runs of the blocks, the drawn ones
-extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (clean-clone CI run of
-c17eb70; "1.62 V" is ff_hot at the low end of the supply):
+extracted, and then runs a random record of 2000 load edges at each of 100 and 500 pF (the same CI run;
+"1.62 V" is ff_hot at the low end of the supply). Its overshoot comparator and cut take the drawn comparator's
+figures at tt and are not fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 3.92 % | 7.37 % | 9.00 % | 5.31 % | met |
-| 2 on the model: worst undershoot over the record | at most 150 mV | 98.04 mV | 83.09 mV | 122.19 mV | 127.15 mV | met |
-| 2 on the model: worst overshoot over the record | at most 150 mV | 161.41 mV | 97.77 mV | 213.64 mV | 197.02 mV | missed, listed |
-| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 37.03 ns | 29.93 ns | missed, listed |
+| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 2.87 % | 7.84 % | 11.91 % | 5.06 % | met |
+| Model against transistors, overshoot of the 10 -> 0 mA step | at most 20 % | 11.04 % | 25.31 % | 5.26 % | 1.70 % | missed at ss_cold, listed |
+| 2 on the model: worst undershoot over the record | at most 150 mV | 105.28 mV | 87.57 mV | 120.41 mV | 132.86 mV | met |
+| 2 on the model: worst overshoot over the record | at most 150 mV | 110.22 mV | 80.10 mV | 149.92 mV | 148.28 mV | met |
+| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 6.45 ns | 25.78 ns | missed, listed |
 
-The overshoot comes from bursts of short steps, whose boost lifts pile up; replayed on the transistors the
-worst burst at tt peaked at 1.156 V, so it is the circuit's (doc/design-notes.md). `make record` runs the same
-model over 10^5 edges at each corner in runs of 2000 edges (doc/record.md, model only, on 8debc8a): undershoot
-at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot up to 226.5 mV at ff_hot, and boost conduction after
-recovery of 36.5 ns at tt and 540.7 ns at ff_hot summed over the 10^5 edges; it took about 13 minutes on 8
-cores.
+Before the overshoot comparator and its cut the record's overshoot reached 166.1 mV at tt and 204.3 mV at
+ff_hot (signoff run of 2026-12-26 on the circuit of b937192 with the compact comparator). `make record` runs
+the model over 10^5 edges at each corner in runs of 2000 edges (doc/record.md, model only, on 8debc8a, before
+the cut): undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot up to 226.5 mV at ff_hot, and
+boost conduction after recovery of 36.5 ns at tt and 540.7 ns at ff_hot summed over the 10^5 edges; it took
+about 13 minutes on 8 cores.
 
 ### Planted faults
 
@@ -159,8 +189,7 @@ The undershoot path and the overshoot comparator are drawn by `layout/*.tcl` (Ma
 generators; `make gds` writes build/gds, which is never committed) and checked by `signoff run
 signoff/undershoot.toml` and `signoff run signoff/overshoot.toml`: DRC in the
 kit's KLayout deck and Magic's full rules, LVS with netgen, and Magic's extraction. Every bench of the whole
-regulator simulates the undershoot path's extractions in place of the schematics; the overshoot
-comparator's extraction runs in its own bench only.
+regulator simulates these extractions in place of the schematics.
 
 | cell | what is drawn | area (um2) |
 |---|---|---|
@@ -168,7 +197,7 @@ comparator's extraction runs in its own bench only.
 | trim_dac | 85 W=2 L=4 sink units in a one-dimensional common centroid with end dummies, steering switches and input buffers | 8435.4 |
 | boost | limiter and replica side by side, the 15 pF and 11 pF buckets and the PB capacitor beside the row | 19662 |
 | comparator | two rows of MOS, the input pair ABBA with end dummies, each matched resistor pair folded into one interleaved array (ABBA) with dummy bars, the MIMs beside them | 15597 |
-| os_comparator | one row of MOS with the pair ABBA around its tail, the 14-unit divider as one array with the upper unit near its middle and a dummy at each end, the two MIMs beside it | 5216 |
+| os_comparator | one row of MOS, the pair beside its tail, X, D and Z on the lowest tracks, the 14-unit divider as one array with the upper unit near its middle and a dummy at each end, the two MIMs under its DIV end | 5231 |
 
 ![pass array](doc/layout_pass_array.png) ![trim DAC](doc/layout_trim_dac.png)
 ![boost](doc/layout_boost.png) ![comparator](doc/layout_comparator.png)
@@ -204,7 +233,8 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of ad362ac on 8 cores (25 minutes in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of CIHASH on 8 cores (CITOTAL in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification, the logic fault and two circuit faults | 1393 s (1205 s the rows, 187 s the faults; the rows took 879-1205 s over the five clean-clone runs of this circuit in this session), SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks alone: DRC, LVS, extraction, one row each, the layout fault | 44 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification and the project's rows, the logic fault and two circuit faults | KTIME, SIGNOFF OPEN |
+| signoff/overshoot.toml (kind analog) | the overshoot comparator alone: DRC, LVS, extraction, its threshold over 20 samples a corner, hysteresis, delay, release and current | OTIME, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks of the undershoot path alone: DRC, LVS, extraction, one row each, the layout fault | UTIME, SIGNOFF PASS |

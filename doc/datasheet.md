@@ -80,63 +80,64 @@ load steps see no boost and the supply current stays at its calibrating level (s
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 0282257 (`signoff run signoff/kalm_rail.toml`), except
-where a row names another run; the clean-clone CI run of c17eb70 gave each of them again. Typical is tt,
+The figures come from the clean-clone CI run of commit CIHASH (`signoff run signoff/kalm_rail.toml`), except
+where a row names another run. Typical is tt,
 1.80 V, 27 C. Min and max are taken over the three locked corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
 row names, and the mismatch samples where it says so. Where a row spans several loads, its typical is the
 worst of them at tt. Rows marked "1.62 V" or "1.98 V" hold the corner's
 process and temperature with the other end of the supply range.
 
 Every figure is a transistor-level simulation of the whole regulator, or for the trip point of the divider,
-comparator and trim DAC with the logic. In every bench the comparator, trim DAC, boost and pass array are the
-netlists extracted by Magic from their layouts, and the other blocks (bias, error amplifier, detector,
-divider) are schematics with estimated wire loads. The last column says which part sets the figure: **X**
+comparator and trim DAC with the logic. In every bench the comparator, trim DAC, boost, pass array and
+overshoot comparator are the netlists extracted by Magic from their layouts, and the other blocks (bias,
+error amplifier, detector, divider, cut) are schematics with estimated wire loads. The last column says which part sets the figure: **X**
 where the drawn blocks set it, **S** where the schematic blocks do, **X+S** where both matter. No figure in
 this table comes from the behavioural model, whose own figures follow under Model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Output voltage | after calibration, 0 and 10 mA | 999.60 | 999.63 | 999.74 | mV | S |
-| Output voltage before trim | 0 to 10 mA, 20 mismatch samples a corner | 996.52 | 999.24 (mean) | 1001.84 | mV | S |
-| Load regulation | 0 to 10 mA, after calibration | 1.4 | 1.7 | 3.2 | mV/A | S |
-| Line regulation | 1.62 to 1.98 V, 10 mA, 19 us after a 1 us supply edge, tt only | | 0.02 | | mV/V | S |
-| Input minus pass gate | 1.62 V, 10 mA | 475.9 | 573.2 | 694.3 | mV | X |
-| Undershoot, 0 to 10 mA in 100 ns | 100 pF | 79.1 | 93.0 | 109.9 | mV | X |
-| | 500 pF | 53.9 | 61.0 | 76.2 | mV | X |
-| | ff_hot, 1.62 V, 100 and 500 pF | 78.1 | | 114.7 | mV | X |
-| Overshoot, either edge | 100 pF | 81.4 | 107.1 | 139.1 | mV | X+S |
-| | 500 pF | 71.1 | 87.5 | 116.5 | mV | X+S |
-| | ff_hot, 1.62 V, 100 and 500 pF | 123.5 | | 147.8 | mV | X+S |
-| Output 1 us after the 0 to 10 mA edge, above its level before | 500 pF | 27.3 | 59.4 | 113.9 | mV | X |
-| | 0 to 1 mA, 500 pF | 36.6 | 72.4 | 124.4 | mV | X |
+| Output voltage | after calibration, 0 and 10 mA | 998.77 | 999.63 | 999.64 | mV | S |
+| Output voltage before trim | 0 to 10 mA, 20 mismatch samples a corner | 995.99 | 998.95 (mean) | 1001.63 | mV | S |
+| Load regulation | 0 to 10 mA, after calibration | 1.0 | 1.8 | 4.4 | mV/A | S |
+| Line regulation | 1.62 to 1.98 V, 10 mA, 19 us after a 1 us supply edge | -0.025 | -0.023 | -0.008 | mV/V | S |
+| Input minus pass gate | 1.62 V, 10 mA | 475.9 | 573.1 | 695.4 | mV | X |
+| Undershoot, 0 to 10 mA in 100 ns | 100 pF | 81.4 | 95.2 | 109.0 | mV | X |
+| | 500 pF | 54.5 | 62.2 | 76.3 | mV | X |
+| | ff_hot, 1.62 V, 100 and 500 pF | 79.0 | | 114.1 | mV | X |
+| Overshoot, either edge | 100 pF | 77.7 | 80.3 | 103.6 | mV | X+S |
+| | 500 pF | 63.0 | 73.9 | 86.6 | mV | X+S |
+| | ff_hot, 1.62 V, 100 and 500 pF | 93.1 | | 112.8 | mV | X+S |
+| Output 1 us after the 0 to 10 mA edge, above its level before | 500 pF | 25.6 | 40.5 | 40.5 | mV | X |
+| | 0 to 1 mA, 500 pF | 35.3 | 41.1 | 41.1 | mV | X |
 | Boost firings on the 0 to 10 mA edge | 100 and 500 pF | 1 | 1 | 2 | | X |
 | Boost conduction after the output recovers to 1 % | 100 and 500 pF, also ff_hot at 1.62 V | 0 | 0 | 0 | ns | X |
-| Phase margin, smallest over every crossing | 0, 100 uA and 10 mA, 100 and 500 pF | 46.7 | 60.8 | 95.8 | deg | S |
+| Phase margin, smallest over every crossing | 0, 100 uA and 10 mA, 100 and 500 pF | 47.8 | 61.7 | 95.2 | deg | S |
 | | ss_cold, 1.98 V | 54.7 | | | deg | S |
-| First unity-gain crossing of the loop | same loads | 115.5 | 118.9 | 137.0 | kHz | S |
-| Gain margin | where the phase crosses -180 deg | 26.7 | 28.1 | | dB | S |
-| Loop gain at 10 Hz | same loads | 78.2 | 81.3 | 82.2 | dB | S |
+| First unity-gain crossing of the loop | same loads | 115.9 | 119.2 | 132.9 | kHz | S |
+| Gain margin | where the phase crosses -180 deg (loop curves of 0282257) | 26.7 | 28.1 | | dB | S |
+| Loop gain at 10 Hz | same loads | 76.3 | 81.2 | 82.2 | dB | S |
 | PSR at 1 kHz | 10 mA, 100 and 500 pF | 46.3 | 46.5 | 46.9 | dB | S |
-| PSR at 1 MHz | 10 mA, 100 and 500 pF | 9.5 | 10.5 | 11.3 | dB | S |
-| Lowest PSR | 10 mA, 100 and 500 pF, near 180 kHz (PSR curves) | 0.9 | 2.0 | 2.8 | dB | S |
-| Quiescent current | no load, calibrated, bleed included, tt only | | 51.3 | | uA | X+S |
-| | of which the comparator | | 13.4 | | uA | X |
+| PSR at 1 MHz | 10 mA, 100 and 500 pF | 9.4 | 10.5 | 11.2 | dB | S |
+| Lowest PSR | 10 mA, 100 and 500 pF, near 180 kHz (PSR curves of 0282257) | 0.9 | 2.0 | 2.8 | dB | S |
+| Quiescent current | no load, calibrated, bleed included, tt only | | 55.0 | | uA | X+S |
+| | of which the comparator | | 13.2 | | uA | X |
+| | of which the overshoot comparator and its divider | | 3.7 | | uA | X |
 | | trim logic at 1 MHz (OpenROAD power report, not in the figure above) | 1.00 | | 1.31 | uA | |
-| Supply current while calibrating | no load, loads excluded, 20 to 46 us after the ramp starts | 67.5 | 72.5 | 87.7 | uA | X+S |
-| Start-up, ramp start to output within 1 % | 10 us ramp, 0 and 10 mA, 100 pF | 12.1 | 14.7 | 15.8 | us | S |
-| | 500 pF, no load | 15.3 | 15.3 | 19.9 | us | S |
+| Supply current while calibrating | no load, loads excluded, 20 to 46 us after the ramp starts | 71.0 | 76.2 | 87.9 | uA | X+S |
+| Start-up, ramp start to output within 1 % | 10 us ramp, 0 and 10 mA, 100 pF | 12.8 | 15.0 to 15.4 | 16.2 | us | S |
+| | 500 pF, no load | 16.1 | 16.1 | 20.2 | us | S |
 | Start-up, ramp start to CAL_DONE | RST_N at 12 us, CLK 1 MHz | 49.5 | 49.5 | 49.5 | us | logic |
-| Peak output during start-up | 0 and 10 mA, 100 and 500 pF | 1007.8 | 1011.5 to 1018.3 | 1029.4 | mV | S |
-| Peak output after CAL_DONE | tt, 6 mismatch samples | 998.5 | | 1002.0 | mV | X |
-| Comparator trip point after calibration | 20 mismatch samples a corner | 967.6 | 969.8 (mean) | 974.4 | mV | X+S |
+| Peak output during start-up | 0 and 10 mA, 100 and 500 pF | 1005.5 | 1010.7 to 1017.4 | 1028.0 | mV | S |
+| Peak output after CAL_DONE | tt, 6 mismatch samples | 998.8 | | 1002.2 | mV | X |
+| Comparator trip point after calibration | 20 mismatch samples a corner | 967.8 | 970.5 (mean) | 974.4 | mV | X+S |
 | | 200 samples a corner (doc/mismatch.md) | 967.6 | 969.7 (mean) | 974.6 | mV | X+S |
-| Comparator trip point before calibration | 20 samples a corner | 961.5 | 967.5 (mean) | 977.4 | mV | X+S |
+| Comparator trip point before calibration | 20 samples a corner | 958.1 | 969.6 (mean) | 979.4 | mV | X+S |
 | | 200 samples a corner (doc/mismatch.md) | 958.5 | 967.1 (mean) | 982.1 | mV | X+S |
-| Trip point with the code found at the other end of -40 to 105 C | tt, 5 samples | 964.0 | | 970.9 | mV | X+S |
-| Comparator delay, threshold to boost drive | 4 and 8 mV/ns ramps | 4.72 | 5.59 | 6.05 | ns | X |
-| | ff_hot, 1.62 V | | | 6.08 | ns | X |
-| Comparator release, threshold to boost off | 4 and 8 mV/ns ramps | 4.63 | 4.91 | 5.64 | ns | X |
-| Output with CLK stopped | 0 and 10 mA | 999.60 | 999.63 | 999.74 | mV | S |
+| Trip point with the code found at the other end of -40 to 105 C | tt, 5 samples | 962.7 | | 970.2 | mV | X+S |
+| Comparator delay, threshold to boost drive | 4 and 8 mV/ns ramps | 4.98 | 5.82 | 6.11 | ns | X |
+| | ff_hot, 1.62 V | | | 6.11 | ns | X |
+| Comparator release, threshold to boost off | 4 and 8 mV/ns ramps | 4.81 | 4.93 | 5.54 | ns | X |
+| Output with CLK stopped | 0 and 10 mA | 998.77 | 999.63 | 999.64 | mV | S |
 
 The lowest PSR is read from the curves below, which rerun the CI run's psr decks at 20 points a decade. The
 supply current while calibrating is the startup bench's mean input current, with the load currents taken
@@ -146,35 +147,36 @@ ss_cold, 33 to 63 uA at tt and 38 to 183 uA at ff_hot over 200 mismatch samples 
 ### Model
 
 model/kalm_rail.va is a continuous-time Verilog-A model of the regulator (OpenVAF), fitted at each corner
-from short runs of the blocks, the drawn ones extracted. Against the transistors, its undershoot on the 0 to
-10 mA step differs by 3.9 % at tt, 7.4 % at ss_cold, 9.0 % at ff_hot and 5.3 % at ff_hot, 1.62 V. Over a
-random record of 2000 load edges at each of 100 and 500 pF (dwell 100 ns to 20 us, bursts included), it
-undershoots at most 122.2 mV (127.2 mV at ff_hot, 1.62 V) and overshoots up to 213.6 mV at ff_hot (161.4 mV
-at tt, 97.8 mV at ss_cold, 197.0 mV at ff_hot, 1.62 V): bursts of short steps stack the boost's lifts, which
-the transistors confirm (1.156 V peak on the worst tt burst). At ff_hot the boost also conducts 37.0 ns in
-all after the output has recovered (29.9 ns at 1.62 V). Keep load bursts at least a few microseconds apart
-where the overshoot matters. These figures come from the clean-clone CI run of c17eb70.
+from short runs of the blocks, the drawn ones extracted; its overshoot comparator and cut take the drawn
+comparator's figures at tt. Against the transistors, its undershoot on the 0 to 10 mA step differs by 2.9 %
+at tt, 7.8 % at ss_cold, 11.9 % at ff_hot and 5.1 % at ff_hot, 1.62 V, and its overshoot on the 10 to 0 mA
+step by 11.0 %, 25.3 %, 5.3 % and 1.7 %. Over a random record of 2000 load edges at each of 100 and 500 pF
+(dwell 100 ns to 20 us, bursts included), it undershoots at most 120.4 mV (132.9 mV at ff_hot, 1.62 V) and
+overshoots at most 149.9 mV at ff_hot (110.2 mV at tt, 80.1 mV at ss_cold, 148.3 mV at ff_hot, 1.62 V). At
+ff_hot the boost conducts 6.4 ns in all after the output has recovered (25.8 ns at 1.62 V). These figures come
+from the clean-clone CI run of CIHASH.
 
 The long record, 10^5 edges at each corner in runs of 2000 (`make record`, doc/record.md, on 8debc8a, model
-only), gives the same picture: undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot 166.9 mV
+only), was run before the overshoot comparator and its cut: undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot 166.9 mV
 at tt, 107.6 mV at ss_cold and 226.5 mV at ff_hot, and boost conduction after recovery of 36.5 ns at tt,
 540.7 ns at ff_hot and 1009.8 ns at ff_hot, 1.62 V, summed over 10^5 edges.
 
 ### Line transient and noise
 
-These figures were run outside CI, at tt only, on a working tree whose circuit, logic and layouts are those of
-commit 0282257, with the same four blocks extracted.
+The 1 us supply edges come from the clean-clone CI run of CIHASH at tt (line_step, which now runs at every
+corner for the supply rows). The 10 us edges and the noise were run outside CI, at tt only, on the circuit of
+commit 0282257, before the overshoot comparator and its cut.
 
 | Parameter | Conditions | Typ | Unit | Netlist |
 |---|---|---|---|---|
-| Output rise, VIN 1.62 to 1.98 V | 10 mA, 100 pF, 1 us edge | 161.2 | mV | S |
-| | 10 us edge | 31.4 | mV | S |
-| Output droop, VIN 1.98 to 1.62 V | 1 us and 10 us edges | 32.3, 31.1 | mV | X+S |
-| Boost firings on the falling supply edge | 1 us and 10 us edges | 3, 4 | | X |
-| Largest deviation after the falling supply edge | 1 us and 10 us edges | 85.2, 70.0 | mV | X+S |
-| Output noise, estimate from .noise | 10 mA, 100 pF, 10 Hz to 100 kHz | 60 | uV rms | S |
+| Output rise, VIN 1.62 to 1.98 V | 10 mA, 100 pF, 1 us edge | 58.7 | mV | X+S |
+| | 10 us edge (0282257) | 31.4 | mV | S |
+| Output droop, VIN 1.98 to 1.62 V | 1 us edge; 10 us edge (0282257) | 32.3, 31.1 | mV | X+S |
+| Boost firings on the falling supply edge | 1 us edge; 10 us edge (0282257) | 3, 4 | | X |
+| Largest deviation after either supply edge | 1 us edge; 10 us edge (0282257) | 88.5, 70.0 | mV | X+S |
+| Output noise, estimate from .noise (0282257) | 10 mA, 100 pF, 10 Hz to 100 kHz | 60 | uV rms | S |
 | | 10 Hz to 1 MHz | 127 | uV rms | S |
-| Output noise density | 1 kHz | 382 | nV/sqrt(Hz) | S |
+| Output noise density (0282257) | 1 kHz | 382 | nV/sqrt(Hz) | S |
 
 The line transient comes from benches/line_step.sp under `signoff sim`. The noise is an estimate. ngspice has no periodic noise analysis, so tools/plots.py runs
 `.noise` on the psr deck of the CI run, with the calibrated state held by logic levels and the bench's
@@ -285,56 +287,52 @@ kalm-rail's dropout is not a measured limit: the input range stops at 1.62 V, wh
 
 ## Known limits
 
-The following rows are open in signoff/pending and are printed unmet by every sign-off run:
+The following rows are open in signoff/pending and are printed unmet by every sign-off run (clean-clone CI run
+of CIHASH):
 
 | Case | Limit | Figure | What it means for you |
 |---|---|---|---|
-| Boost firings on the 0 to 10 mA edge | 1 | 2 at ss_cold | Both firings end before the output recovers, and the undershoot row is met. |
-| Gate pulled down within the 10 to 0 mA edge | 200 mV | 74 to 85 mV at ff_hot | The overshoot row is met, with 2.2 mV to spare at ff_hot, 1.62 V, 100 pF. |
-| First unity-gain crossing of the loop | 150 kHz | 115.3 to 132.9 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
-| Comparator delay, extracted | 6 ns | 6.11 ns at ff_hot | The drawn comparator alone meets 6 ns (5.91 ns). The undershoot row is met. |
+| Boost firings on the 0 to 10 mA edge | 1 | 2 at ss_cold, 500 pF | Both firings end before the output recovers, and the undershoot row is met. |
+| Gate pulled down within the 10 to 0 mA edge | 200 mV | 92 to 94 mV at ff_hot | The overshoot row is met at 103.6 mV (112.8 mV at ff_hot, 1.62 V). |
+| First unity-gain crossing of the loop | 150 kHz | 115.9 to 132.9 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
+| Comparator delay, extracted | 6 ns | 6.11 ns at ff_hot | The drawn comparator alone meets 6 ns (5.93 ns). The undershoot row is met. |
 | Comparator delay and release with wiring | 4 ns | 4.8 to 6.1 ns | The same cause. |
-| Start-up peak with VREF 20 us late | 1050 mV | 1052.5 mV at ff_hot, 500 pF | Bring VREF up with VIN. |
-| 0 to 10 mA step during calibration | 150 mV | 164 to 297 mV | Hold the core idle until CAL_DONE. |
-| Load-step overshoot with 20 % margin | 120 mV | 139.1 mV at ff_hot, 147.7 mV at ff_hot, 1.62 V | Row 2's 150 mV is met. |
-| Back within 1 % after a 0 to 10 mA edge | 2 us | 2.7 to 3.0 us at 500 pF | At 100 pF the output does not leave the band for long. |
-| Back within 1 % after a 10 to 0 mA edge | 2 us | 4.1 to 5.3 us | The output comes down on the loop alone. |
-| Gate below its no-load level after a falling edge | 10 mV | up to 25.3 mV at 500 pF | The loop winds the gate down while the output is high. |
-| Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV | 157.0 mV at tt, 204.9 mV at ff_hot, 235.9 mV at ff_hot, 1.62 V | Each edge fires the boost and the lifts stack. Keep load pulses a few microseconds apart. |
-| Burst of 0 to 1 mA pulses, 500 pF | 150 mV | 161.3 mV at ff_hot | One firing lifts more than a 1 mA edge needs. |
-| Supply dip to 1.2 V for 5 us, 1 and 10 mA | 150 mV | 1.306 V at tt, 1.380 V at ff_hot as the supply returns | The gate follows the supply at high frequency. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
-| Supply edge 1.62 to 1.98 V in 1 us, 10 mA | 150 mV | 166.5 mV at ff_hot | The same cause. Slow the supply's edges. |
-| Overshoot over the model's random load record | 150 mV | 166.1 mV at tt, 204.3 mV at ff_hot, 195.8 mV at ff_hot, 1.62 V | The same bursts as above, on the model. |
-| Boost conduction after recovery over the model's record | 0 ns | 18.2 ns at ff_hot, 40.7 ns at ff_hot, 1.62 V | The transistor load steps meet 0 ns at every corner. |
+| Start-up peak with VREF 20 us late | 1050 mV | 1052.4 mV at ff_hot, 500 pF | Bring VREF up with VIN. The overshoot comparator is armed only after calibration. |
+| 0 to 10 mA step during calibration | 150 mV | 163 to 294 mV | Hold the core idle until CAL_DONE. |
+| Back within 1 % after a 0 to 10 mA edge | 2 us | 2.3 to 2.5 us at 500 pF, 2.4 us at ff_hot, 100 pF | The boost's one firing over-lifts, and the cut holds the output just under 1.045 V until the loop takes it back. |
+| Back within 1 % after a 10 to 0 mA edge | 2 us | 3.4 to 4.6 us | Below 1.045 V the output comes down on the loop alone. |
+| Gate below its no-load level after a falling edge | 10 mV | up to 24.0 mV at 500 pF, 37.4 mV over a burst | The loop winds the gate down while the output is high. |
+| Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV, one firing an edge | 153.7 mV at ff_hot, 1.62 V (145.0 mV at ff_hot); two firings on one edge at ss_cold | Keep 0.3 us load pulses apart at the low end of the supply. |
+| Supply dip to 1.2 V for 5 us | 150 mV, no firing after recovery | 160.0 to 191.8 mV at 10 mA as the supply returns; one boost firing after recovery | The gate follows the supply at high frequency and the cut holds it back only in part. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
+| Model against transistors, overshoot | 20 % | 25.3 % at ss_cold | The model's overshoot comparator takes its tt figures. |
+| Boost conduction after recovery over the model's record | 0 ns | 6.4 ns at ff_hot, 25.8 ns at ff_hot, 1.62 V | The transistor load steps and bursts meet 0 ns at every corner. |
+| Overshoot comparator threshold over mismatch | 1030 to 1060 mV | 1026.8 to 1064.4 mV, 10 of 60 samples outside | The overshoot path fires 15 mV early or late in a few parts; its cut is small. |
+| Overshoot comparator delay, extracted | 10 ns, release 15 ns | 11.8 to 13.3 ns; at ss_cold no firing on a fast ramp that turns 40 mV above the threshold | The path acts on overshoots that last more than about 15 ns. |
 
-At the crossings of the ranges (doc/crossings.md, run once outside CI on the same circuit), no run failed and
-the undershoot stays within 116.8 mV. There the boost fires twice at three more crossings, the comparator delay
-reaches 6.06 to 6.41 ns at four, and the loop's first crossing falls to 90.7 kHz at the hot and
-high-resistance crossings.
+At the crossings of the ranges (doc/crossings.md, run once outside CI on the circuit before the overshoot
+comparator and its cut), no run failed and the undershoot stayed within 116.8 mV. There the boost fired twice
+at three more crossings, the comparator delay reached 6.06 to 6.41 ns at four, and the loop's first crossing
+fell to 90.7 kHz at the hot and high-resistance crossings. They have not been run on this circuit.
 
-Two stretch goals are missed: PSR at 1 MHz is 9.5 to 11.3 dB against 20 dB, and the undershoot reaches
-109.9 mV (114.7 mV at 1.62 V) against 100 mV.
+Two stretch goals are missed: PSR at 1 MHz is 9.4 to 11.2 dB against 20 dB, and the undershoot reaches
+109.0 mV (114.1 mV at 1.62 V) against 100 mV.
 
 Other limits that no row binds:
 
 - **Over-lift after a rising load edge.** One boost firing carries more charge than the gate needs at 500 pF.
-  1 us after a 0 to 10 mA edge the output stands 27 to 114 mV high, and 124 mV high after a 0 to 1 mA edge at
-  ff_hot. The loop brings it back within 1 % in about 3 us. Both stay within the 150 mV overshoot limit.
-- **Falling supply edges fire the boost.** When VIN falls from 1.98 to 1.62 V in 1 or 10 us at 10 mA, the
-  output droops to the comparator's 970 mV threshold, the boost fires and lifts it by up to 85 mV, and it
-  fires again while the supply keeps falling, three or four times in all. A rising supply edge of 1 us lifts
-  the output by 161 mV, beyond what a load edge is allowed. Slow the supply's edges, or keep them out of the
-  core's active time.
+  1 us after a 0 to 10 mA edge the output stands up to 43 mV high, and 41 mV high after a 0 to 1 mA edge.
+  Both stay within the 150 mV overshoot limit.
+- **Falling supply edges fire the boost.** When VIN falls from 1.98 to 1.62 V in 1 us at 10 mA, the output
+  droops to the comparator's 970 mV threshold and the boost fires two to four times while the supply keeps
+  falling, none after the output is back. Slow the supply's edges, or keep them out of the core's active time.
 - **Supply ripple near the loop's crossing.** PSR falls to 1 to 3 dB around 180 kHz, where the loop's gain
   crosses unity, so ripple on VIN at that frequency reaches the output almost unattenuated.
 - **Current while calibrating and with no clock.** While the search runs, the comparator sits on its threshold
-  and its output inverter conducts. The whole regulator draws 67.5 to 87.7 uA instead of 51.3 uA (100.4 uA
-  with VREF late), and the comparator alone draws 28 to 183 uA over mismatch, most at ff_hot. With CLK
-  stopped this state lasts, and the regulator draws 70.0 to 77.1 uA over the corners.
+  and its output inverter conducts. The whole regulator draws 71.0 to 87.9 uA instead of 55.0 uA, and the
+  comparator alone draws 28 to 183 uA over mismatch (make mc, before the overshoot comparator), most at
+  ff_hot. With CLK stopped this state lasts.
 - **Quiescent current away from tt.** Row 5 is signed off at tt only. At ff_hot the comparator alone draws
   22.8 uA at rest against 13.4 uA at tt, because its short PMOS leaks (doc/design-notes.md).
-- **Line regulation** is read at tt, 19 us after a 1 us supply edge. It is not a DC sweep, and no corner was
-  run.
 
 ## What was not run
 

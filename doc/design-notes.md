@@ -589,6 +589,14 @@ of the second revision is not in. The entries below are the steps that set those
   the sense resistor (1 % of the peak is 2.7 uA) as firings on the falling edge while COMP_N stayed high.
   With three units no such count was seen.
 
+### The output sat 0.9 mV low at ff_hot with the cut
+- Seen: signoff run of the regulator with the cut: main_vout 998.77-998.81 mV at ff_hot (999.71-999.74 mV
+  before; tt and ss_cold unchanged), and row 1's lowest sample from 996.52 to 995.99 mV.
+- Cause: a current into CCN is an output offset of I / gm_ota (11.2 uS), so 0.9 mV is about 10 nA, the
+  leak of the CCN switch at L = 0.15 and 105 C.
+- Fix: the switch at L = 0.5, as the detector's copy into CCN had found. The ff_hot start-up deck gives
+  999.74 mV again (998.80 mV with L = 0.15).
+
 ## Supply transients
 
 ### The supply dip and the 1 us supply edge (CR8)
