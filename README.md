@@ -55,7 +55,7 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit CIHASH (2026-12-26; CIRESULT). Every bench
+Figures from the clean-clone run of `.ci/run` on commit e4f596b (2026-12-26; exit 0 in 1702 s, pytest 70 passed, SIGNOFF OPEN, OPEN and PASS). Every bench
 simulated pass_array, trim_dac, boost, comparator and os_comparator as extracted by Magic from their layouts
 (the run folders' cells.spice) and the other six blocks, the cut among them, as schematics with estimated
 wire loads, although signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C;
@@ -64,18 +64,18 @@ wire loads, although signoff's table labels every figure "schematic". "Typical" 
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.62-999.64 mV | 998.77 mV, ff_hot | met |
-| 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 995.99 / 1001.63 mV | met |
+| Main function: output after start-up and calibration, 0 and 10 mA | 990-1010 mV | 999.63-999.64 mV | 999.60 mV, ss_cold | met |
+| 1: output 0-10 mA before trim, 20 samples a corner | 990-1010 mV | 996.68-1001.63 mV | 996.52 / 1001.84 mV | met |
 | 1: boost current at rest, 20 samples | at most 1 uA | 4.0e-6 to 4.5e-6 uA | 8.5e-6 uA, ff_hot | met |
 | Input minus pass gate, 1.62 V, 10 mA | at least 100 mV | 573.1 mV | 475.9 mV, ss_cold | met |
-| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 62.2 (500 pF), 95.2 mV (100 pF) | 109.0 mV, ff_hot 100 pF; 114.1 mV at 1.62 V | met |
-| 2: overshoot (either edge) | at most 150 mV | 73.9-80.3 mV | 103.6 mV, ff_hot 100 pF; 112.8 mV at 1.62 V | met |
+| 2: undershoot, 0 -> 10 mA in 100 ns | at most 150 mV | 62.2 (500 pF), 95.2 mV (100 pF) | 110.0 mV, ff_hot 100 pF; 116.9 mV at 1.62 V | met |
+| 2: overshoot (either edge) | at most 150 mV | 73.2-78.9 mV | 104.0 mV, ff_hot 100 pF; 112.9 mV at 1.62 V | met |
 | 2: boost conduction after the output recovers to 1 % | 0 ns | 0 ns | 0 ns at every corner, and at ff_hot 1.62 V | met |
-| 3: phase margin, every load, 100 / 500 pF | at least 45 deg | 61.7 deg | 47.8 deg, ff_hot 500 pF no load; 54.7 deg at ss_cold 1.98 V | met |
+| 3: phase margin, every load, 100 / 500 pF | at least 45 deg | 61.7 deg | 47.9 deg, ff_hot 500 pF no load; 54.7 deg at ss_cold 1.98 V | met |
 | 4: PSR at 1 kHz, 10 mA | at least 40 dB | 46.50 dB | 46.32 dB, ff_hot | met |
-| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.48 dB | 9.41 dB, ff_hot 500 pF | stretch, missed |
+| 4 (stretch): PSR at 1 MHz | at least 20 dB | 10.48 dB | 9.42 dB, ff_hot 500 pF | stretch, missed |
 | 5: quiescent current, no load | at most 60 uA | 54.96 uA, and 1.0-1.3 uA for the trim logic at 1 MHz | binds at typical | met |
-| 6: start-up settling to 1 % | at most 100 us | 15.04-15.36 us | 16.23 us, ff_hot no load | met |
+| 6: start-up settling to 1 % | at most 100 us | 15.04-15.36 us | 16.22 us, ff_hot no load | met |
 | 6: calibration done | at most 100 us | 49.50 us | 49.50 us | met |
 | 7: comparator trip after calibration, 20 samples a corner | 962-978 mV | 968.88-970.45 mV | 967.78 / 974.36 mV | met |
 | 7: trip before calibration (reported) | | 958.1-976.8 mV | 958.1-979.4 mV | reported |
@@ -84,14 +84,14 @@ wire loads, although signoff's table labels every figure "schematic". "Typical" 
 | Comparator threshold to COMP_N, drawn comparator alone with the boost's switch | at most 6 ns | | 5.93 ns, ff_hot (signoff/undershoot.toml) | met |
 | Comparator threshold to COMP_N and release, with wiring (CR1) | at most 4 ns | 5.82 / 4.93 ns | 6.11 / 5.54 ns | missed, listed |
 | Comparator supply current at rest | at most 14 uA | 13.24 uA | binds at typical | met |
-| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1010.7-1017.4 mV | 1028.0 mV, ff_hot 500 pF | met |
-| Start-up peak with VREF 20 us late | at most 1050 mV | | 1052.4 mV, ff_hot | missed, listed |
+| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1010.7-1017.4 mV | 1029.0 mV, ff_hot 500 pF | met |
+| Start-up peak with VREF 20 us late | at most 1050 mV | 1041.7 mV | 1052.8 mV, ff_hot | missed, listed |
 | Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.8-1002.2 mV | 1002.2 mV | met |
 | Boost firings on the 0 -> 10 mA edge | at most 1 | 1 | 2, ss_cold 500 pF | missed, listed |
 | Boost conduction after recovery, 0 -> 1 mA into 500 pF | 0 ns | 0 ns | 0 ns | met |
-| Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 92.4 mV, ff_hot 500 pF | missed, listed |
-| First unity-gain crossing | at least 150 kHz | 119.2-125.1 kHz | 115.9 kHz, ff_hot 500 pF | missed, listed |
-| Output with CLK stopped | 990-1010 mV | 999.62-999.64 mV | 998.77 mV | met |
+| Gate pulled down within the 10 -> 0 mA edge | at least 200 mV | | 92.9 mV, ff_hot 500 pF | missed, listed |
+| First unity-gain crossing | at least 150 kHz | 119.2-125.1 kHz | 115.6 kHz, ff_hot 500 pF | missed, listed |
+| Output with CLK stopped | 990-1010 mV | 999.63-999.64 mV | 999.60 mV, ss_cold | met |
 | 0 -> 10 mA during calibration, boost off | at most 150 mV | 225.3 mV | 293.7 mV, ff_hot | missed, listed (CAL_DONE is power-good) |
 
 The fast paths, bursts and the supply (the project's own rows for the design review's CR7-CR11 and FR1-FR5;
@@ -99,20 +99,20 @@ the same run, "1.62 V" is ff_hot at the low end of the supply):
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| 2 with 20 % margin: undershoot | at most 120 mV | 62.2-95.2 mV | 109.0 mV; 114.1 mV at 1.62 V | met |
-| 2 with 20 % margin: overshoot | at most 120 mV | 73.9-80.3 mV | 103.6 mV; 112.8 mV at 1.62 V | met |
-| Back within 1 % after the 0 -> 10 mA edge | at most 2000 ns | 0 (100 pF), 2420 ns (500 pF) | 2483 ns, 1.62 V 500 pF | missed, listed |
-| Back within 1 % after the 10 -> 0 mA edge | at most 2000 ns | 4275-4615 ns | 4615 ns, tt 500 pF | missed, listed |
-| Gate below its no-load level after the falling edge | at most 10 mV | 6.4-12.8 mV | 24.0 mV, ff_hot 500 pF | missed, listed |
-| Burst of 0 -> 10 mA pulses into 100 pF: peak against 1.000 V | at most 150 mV | 126.7 mV | 145.0 mV; 153.7 mV at 1.62 V | missed at 1.62 V, listed |
-| Same burst: dip against 1.000 V | at most 150 mV | 95.5 mV | 110.8 mV; 116.6 mV at 1.62 V | met |
-| Same burst: boost firings on one edge, and after recovery | at most 1, and 0 | 1, 0 | 2 at ss_cold, 0 | missed, listed |
-| Same burst: gate below its no-load level | at most 10 mV | 37.4 mV | 37.4 mV | missed, listed |
-| Burst of 0 -> 1 mA pulses into 500 pF: peak, firings after recovery | at most 150 mV, 0 | 76.6 mV, 0 | 105.6 mV, 0 | met |
-| Supply dip to 1.2 V for 5 us, 1 and 10 mA: output against 1.000 V | at most 150 mV | 116.4 / 160.0 mV | 191.8 mV, ff_hot 10 mA; 67.2 mV from 1.62 V | missed, listed |
+| 2 with 20 % margin: undershoot | at most 120 mV | 62.2-95.2 mV | 110.0 mV; 116.9 mV at 1.62 V | met |
+| 2 with 20 % margin: overshoot | at most 120 mV | 73.2-78.9 mV | 104.0 mV; 112.9 mV at 1.62 V | met |
+| Back within 1 % after the 0 -> 10 mA edge | at most 2000 ns | 0 (100 pF), 2481 ns (500 pF) | 2553 ns, 1.62 V 500 pF | missed, listed |
+| Back within 1 % after the 10 -> 0 mA edge | at most 2000 ns | 4380-4662 ns | 4662 ns, tt 500 pF | missed, listed |
+| Gate below its no-load level after the falling edge | at most 10 mV | 6.4-12.8 mV | 23.2 mV, 1.62 V 500 pF | missed, listed |
+| Burst of 0 -> 10 mA pulses into 100 pF: peak against 1.000 V | at most 150 mV | 125.9 mV | 144.9 mV; 154.8 mV at 1.62 V | missed at 1.62 V, listed |
+| Same burst: dip against 1.000 V | at most 150 mV | 95.5 mV | 110.2 mV; 117.5 mV at 1.62 V | met |
+| Same burst: boost firings on one edge, and after recovery | at most 1, and 0 | 1, 0 | 4 at ss_cold, 0 | missed, listed |
+| Same burst: gate below its no-load level | at most 10 mV | 37.4 mV | 37.8 mV; 39.8 mV at 1.62 V | missed, listed |
+| Burst of 0 -> 1 mA pulses into 500 pF: peak, firings after recovery | at most 150 mV, 0 | 76.0 mV, 0 | 104.5 mV, 0 | met |
+| Supply dip to 1.2 V for 5 us, 1 and 10 mA: output against 1.000 V | at most 150 mV | 117.6 / 161.8 mV | 192.6 mV, ff_hot 10 mA; 67.0 mV from 1.62 V | missed, listed |
 | Same dip: boost firings after recovery | 0 | 0 / 1 | 1 at tt and ff_hot | missed, listed |
-| Supply 1.62 -> 1.98 -> 1.62 V in 1 us at 10 mA: output against 1.000 V, firings after recovery | at most 150 mV, 0 | 88.1 mV, 0 | 96.9 mV, ff_hot, 0 | met |
-| Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 11.0 % | 25.3 %, ss_cold; 1.7 % at 1.62 V | missed at ss_cold, listed |
+| Supply 1.62 -> 1.98 -> 1.62 V in 1 us at 10 mA: output against 1.000 V, firings after recovery | at most 150 mV, 0 | 88.2 mV, 0 | 96.9 mV, ff_hot, 0 | met |
+| Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 10.1 % | 25.2 %, ss_cold; 1.8 % at 1.62 V | missed at ss_cold, listed |
 | Overshoot comparator supply current, with its divider (iq bench) | at most 6 uA (the architecture's budget) | 3.74 uA | binds at typical | met |
 
 The overshoot comparator alone, drawn and extracted (`signoff run signoff/overshoot.toml`, the same CI run):
@@ -127,7 +127,7 @@ The overshoot comparator alone, drawn and extracted (`signoff run signoff/oversh
 
 One boost firing lifts the gate by a bounded charge, which at 500 pF is more than the step needs: 1 us after a
 rising edge the output stands 5-43 mV high, the overshoot comparator's cut holds it just under 1.045 V, and the
-loop brings it back within 1 % in 2.3-2.5 us (the recovery rows above, listed; CR4).
+loop brings it back within 1 % in 2.5-2.6 us (the recovery rows above, listed; CR4).
 
 The mismatch and crossing records are in doc/mismatch.md and doc/crossings.md; both predate the overshoot
 comparator and its cut (the 200-sample runs also the boost's present sizes of 0bc2f5e), and CI's own 20 samples
@@ -158,8 +158,8 @@ figures at tt and are not fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.62 V | Status |
 |---|---|---|---|---|---|---|
-| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 2.87 % | 7.84 % | 11.91 % | 5.06 % | met |
-| Model against transistors, overshoot of the 10 -> 0 mA step | at most 20 % | 11.04 % | 25.31 % | 5.26 % | 1.70 % | missed at ss_cold, listed |
+| Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 2.87 % | 7.84 % | 12.75 % | 6.01 % | met |
+| Model against transistors, overshoot of the 10 -> 0 mA step | at most 20 % | 10.13 % | 25.21 % | 5.67 % | 1.79 % | missed at ss_cold, listed |
 | 2 on the model: worst undershoot over the record | at most 150 mV | 105.28 mV | 87.57 mV | 120.41 mV | 132.86 mV | met |
 | 2 on the model: worst overshoot over the record | at most 150 mV | 110.22 mV | 80.10 mV | 149.92 mV | 148.28 mV | met |
 | 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 6.45 ns | 25.78 ns | missed, listed |
@@ -233,8 +233,8 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of CIHASH on 8 cores (CITOTAL in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of e4f596b on 8 cores (1702 s, 28.4 minutes in all), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification and the project's rows, the logic fault and two circuit faults | KTIME, SIGNOFF OPEN |
-| signoff/overshoot.toml (kind analog) | the overshoot comparator alone: DRC, LVS, extraction, its threshold over 20 samples a corner, hysteresis, delay, release and current | OTIME, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks of the undershoot path alone: DRC, LVS, extraction, one row each, the layout fault | UTIME, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification and the project's rows, the logic fault and two circuit faults | 1584 s (1388 s the rows, 195 s the faults), SIGNOFF OPEN |
+| signoff/overshoot.toml (kind analog) | the overshoot comparator alone: DRC, LVS, extraction, its threshold over 20 samples a corner, hysteresis, delay, release and current | 22 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks of the undershoot path alone: DRC, LVS, extraction, one row each, the layout fault | 46 s, SIGNOFF PASS |

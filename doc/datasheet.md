@@ -12,9 +12,11 @@ A 25 uA bleed keeps the follower biased at no load.
 A follower reacts to a load step only as fast as its gate can move, so two fast paths work beside the loop. On
 a rising load an undershoot comparator, whose threshold sits at 0.97 of VREF (970 mV), fires a boost that
 charges the pass gate with a bounded charge. On a falling load a capacitively coupled detector pulls the gate
-down, and a sink on the output takes over while the output stays high. The comparator's offset is trimmed at
-start-up by a 5-bit successive-approximation search in the trim logic, which then arms the boost and raises
-CAL_DONE.
+down, and a sink on the output takes over while the output stays high. Above 1.045 V an overshoot comparator
+fires a small cut on the gate and a 170 uA sink on the output, which takes back a boost lift that stacks in a
+burst of load pulses or a gate carried up by a fast rise of the supply. The comparator's offset is trimmed at
+start-up by a 5-bit successive-approximation search in the trim logic, which then arms the boost, the
+overshoot comparator with it, and raises CAL_DONE.
 
 ## Pins
 
@@ -80,7 +82,7 @@ load steps see no boost and the supply current stays at its calibrating level (s
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit CIHASH (`signoff run signoff/kalm_rail.toml`), except
+The figures come from the clean-clone CI run of commit e4f596b (`signoff run signoff/kalm_rail.toml`), except
 where a row names another run. Typical is tt,
 1.80 V, 27 C. Min and max are taken over the three locked corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
 row names, and the mismatch samples where it says so. Where a row spans several loads, its typical is the
@@ -96,26 +98,26 @@ this table comes from the behavioural model, whose own figures follow under Mode
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Output voltage | after calibration, 0 and 10 mA | 998.77 | 999.63 | 999.64 | mV | S |
-| Output voltage before trim | 0 to 10 mA, 20 mismatch samples a corner | 995.99 | 998.95 (mean) | 1001.63 | mV | S |
-| Load regulation | 0 to 10 mA, after calibration | 1.0 | 1.8 | 4.4 | mV/A | S |
-| Line regulation | 1.62 to 1.98 V, 10 mA, 19 us after a 1 us supply edge | -0.025 | -0.023 | -0.008 | mV/V | S |
-| Input minus pass gate | 1.62 V, 10 mA | 475.9 | 573.1 | 695.4 | mV | X |
-| Undershoot, 0 to 10 mA in 100 ns | 100 pF | 81.4 | 95.2 | 109.0 | mV | X |
-| | 500 pF | 54.5 | 62.2 | 76.3 | mV | X |
-| | ff_hot, 1.62 V, 100 and 500 pF | 79.0 | | 114.1 | mV | X |
-| Overshoot, either edge | 100 pF | 77.7 | 80.3 | 103.6 | mV | X+S |
-| | 500 pF | 63.0 | 73.9 | 86.6 | mV | X+S |
-| | ff_hot, 1.62 V, 100 and 500 pF | 93.1 | | 112.8 | mV | X+S |
-| Output 1 us after the 0 to 10 mA edge, above its level before | 500 pF | 25.6 | 40.5 | 40.5 | mV | X |
-| | 0 to 1 mA, 500 pF | 35.3 | 41.1 | 41.1 | mV | X |
+| Output voltage | after calibration, 0 and 10 mA | 999.60 | 999.63 | 999.74 | mV | S |
+| Output voltage before trim | 0 to 10 mA, 20 mismatch samples a corner | 996.52 | 999.26 (mean) | 1001.84 | mV | S |
+| Load regulation | 0 to 10 mA, after calibration | 1.0 | 1.8 | 4.0 | mV/A | S |
+| Line regulation | 1.62 to 1.98 V, 10 mA, 19 us after a 1 us supply edge | -0.039 | -0.023 | -0.008 | mV/V | S |
+| Input minus pass gate | 1.62 V, 10 mA | 475.9 | 573.1 | 694.3 | mV | X |
+| Undershoot, 0 to 10 mA in 100 ns | 100 pF | 81.4 | 95.2 | 110.0 | mV | X |
+| | 500 pF | 54.5 | 62.2 | 77.0 | mV | X |
+| | ff_hot, 1.62 V, 100 and 500 pF | 80.1 | | 116.9 | mV | X |
+| Overshoot, either edge | 100 pF | 77.7 | 78.9 | 104.0 | mV | X+S |
+| | 500 pF | 63.0 | 73.2 | 85.4 | mV | X+S |
+| | ff_hot, 1.62 V, 100 and 500 pF | 92.5 | | 112.9 | mV | X+S |
+| Output 1 us after the 0 to 10 mA edge, above its level before | 500 pF | 25.6 | 42.2 | 42.5 | mV | X |
+| | 0 to 1 mA, 500 pF | 35.3 | 41.0 | 41.0 | mV | X |
 | Boost firings on the 0 to 10 mA edge | 100 and 500 pF | 1 | 1 | 2 | | X |
 | Boost conduction after the output recovers to 1 % | 100 and 500 pF, also ff_hot at 1.62 V | 0 | 0 | 0 | ns | X |
-| Phase margin, smallest over every crossing | 0, 100 uA and 10 mA, 100 and 500 pF | 47.8 | 61.7 | 95.2 | deg | S |
+| Phase margin, smallest over every crossing | 0, 100 uA and 10 mA, 100 and 500 pF | 47.9 | 61.7 | 95.2 | deg | S |
 | | ss_cold, 1.98 V | 54.7 | | | deg | S |
-| First unity-gain crossing of the loop | same loads | 115.9 | 119.2 | 132.9 | kHz | S |
+| First unity-gain crossing of the loop | same loads | 115.6 | 119.2 | 132.9 | kHz | S |
 | Gain margin | where the phase crosses -180 deg (loop curves of 0282257) | 26.7 | 28.1 | | dB | S |
-| Loop gain at 10 Hz | same loads | 76.3 | 81.2 | 82.2 | dB | S |
+| Loop gain at 10 Hz | same loads | 78.2 | 81.2 | 82.2 | dB | S |
 | PSR at 1 kHz | 10 mA, 100 and 500 pF | 46.3 | 46.5 | 46.9 | dB | S |
 | PSR at 1 MHz | 10 mA, 100 and 500 pF | 9.4 | 10.5 | 11.2 | dB | S |
 | Lowest PSR | 10 mA, 100 and 500 pF, near 180 kHz (PSR curves of 0282257) | 0.9 | 2.0 | 2.8 | dB | S |
@@ -127,7 +129,7 @@ this table comes from the behavioural model, whose own figures follow under Mode
 | Start-up, ramp start to output within 1 % | 10 us ramp, 0 and 10 mA, 100 pF | 12.8 | 15.0 to 15.4 | 16.2 | us | S |
 | | 500 pF, no load | 16.1 | 16.1 | 20.2 | us | S |
 | Start-up, ramp start to CAL_DONE | RST_N at 12 us, CLK 1 MHz | 49.5 | 49.5 | 49.5 | us | logic |
-| Peak output during start-up | 0 and 10 mA, 100 and 500 pF | 1005.5 | 1010.7 to 1017.4 | 1028.0 | mV | S |
+| Peak output during start-up | 0 and 10 mA, 100 and 500 pF | 1006.5 | 1010.7 to 1017.4 | 1029.0 | mV | S |
 | Peak output after CAL_DONE | tt, 6 mismatch samples | 998.8 | | 1002.2 | mV | X |
 | Comparator trip point after calibration | 20 mismatch samples a corner | 967.8 | 970.5 (mean) | 974.4 | mV | X+S |
 | | 200 samples a corner (doc/mismatch.md) | 967.6 | 969.7 (mean) | 974.6 | mV | X+S |
@@ -137,7 +139,7 @@ this table comes from the behavioural model, whose own figures follow under Mode
 | Comparator delay, threshold to boost drive | 4 and 8 mV/ns ramps | 4.98 | 5.82 | 6.11 | ns | X |
 | | ff_hot, 1.62 V | | | 6.11 | ns | X |
 | Comparator release, threshold to boost off | 4 and 8 mV/ns ramps | 4.81 | 4.93 | 5.54 | ns | X |
-| Output with CLK stopped | 0 and 10 mA | 998.77 | 999.63 | 999.64 | mV | S |
+| Output with CLK stopped | 0 and 10 mA | 999.60 | 999.63 | 999.74 | mV | S |
 
 The lowest PSR is read from the curves below, which rerun the CI run's psr decks at 20 points a decade. The
 supply current while calibrating is the startup bench's mean input current, with the load currents taken
@@ -149,12 +151,12 @@ ss_cold, 33 to 63 uA at tt and 38 to 183 uA at ff_hot over 200 mismatch samples 
 model/kalm_rail.va is a continuous-time Verilog-A model of the regulator (OpenVAF), fitted at each corner
 from short runs of the blocks, the drawn ones extracted; its overshoot comparator and cut take the drawn
 comparator's figures at tt. Against the transistors, its undershoot on the 0 to 10 mA step differs by 2.9 %
-at tt, 7.8 % at ss_cold, 11.9 % at ff_hot and 5.1 % at ff_hot, 1.62 V, and its overshoot on the 10 to 0 mA
-step by 11.0 %, 25.3 %, 5.3 % and 1.7 %. Over a random record of 2000 load edges at each of 100 and 500 pF
+at tt, 7.8 % at ss_cold, 12.8 % at ff_hot and 6.0 % at ff_hot, 1.62 V, and its overshoot on the 10 to 0 mA
+step by 10.1 %, 25.2 %, 5.7 % and 1.8 %. Over a random record of 2000 load edges at each of 100 and 500 pF
 (dwell 100 ns to 20 us, bursts included), it undershoots at most 120.4 mV (132.9 mV at ff_hot, 1.62 V) and
 overshoots at most 149.9 mV at ff_hot (110.2 mV at tt, 80.1 mV at ss_cold, 148.3 mV at ff_hot, 1.62 V). At
 ff_hot the boost conducts 6.4 ns in all after the output has recovered (25.8 ns at 1.62 V). These figures come
-from the clean-clone CI run of CIHASH.
+from the clean-clone CI run of e4f596b.
 
 The long record, 10^5 edges at each corner in runs of 2000 (`make record`, doc/record.md, on 8debc8a, model
 only), was run before the overshoot comparator and its cut: undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot 166.9 mV
@@ -163,17 +165,17 @@ at tt, 107.6 mV at ss_cold and 226.5 mV at ff_hot, and boost conduction after re
 
 ### Line transient and noise
 
-The 1 us supply edges come from the clean-clone CI run of CIHASH at tt (line_step, which now runs at every
+The 1 us supply edges come from the clean-clone CI run of e4f596b at tt (line_step, which now runs at every
 corner for the supply rows). The 10 us edges and the noise were run outside CI, at tt only, on the circuit of
 commit 0282257, before the overshoot comparator and its cut.
 
 | Parameter | Conditions | Typ | Unit | Netlist |
 |---|---|---|---|---|
-| Output rise, VIN 1.62 to 1.98 V | 10 mA, 100 pF, 1 us edge | 58.7 | mV | X+S |
+| Output rise, VIN 1.62 to 1.98 V | 10 mA, 100 pF, 1 us edge | 57.3 | mV | X+S |
 | | 10 us edge (0282257) | 31.4 | mV | S |
 | Output droop, VIN 1.98 to 1.62 V | 1 us edge; 10 us edge (0282257) | 32.3, 31.1 | mV | X+S |
 | Boost firings on the falling supply edge | 1 us edge; 10 us edge (0282257) | 3, 4 | | X |
-| Largest deviation after either supply edge | 1 us edge; 10 us edge (0282257) | 88.5, 70.0 | mV | X+S |
+| Largest deviation after either supply edge | 1 us edge; 10 us edge (0282257) | 88.6, 70.0 | mV | X+S |
 | Output noise, estimate from .noise (0282257) | 10 mA, 100 pF, 10 Hz to 100 kHz | 60 | uV rms | S |
 | | 10 Hz to 1 MHz | 127 | uV rms | S |
 | Output noise density (0282257) | 1 kHz | 382 | nV/sqrt(Hz) | S |
@@ -184,7 +186,7 @@ reference and bias sources noiseless apart from their source resistances.
 
 ### Trim logic
 
-These figures come from the logic's own benches in the clean-clone CI run of c17eb70, the same as in that of
+These figures come from the logic's own benches in the clean-clone CI run of e4f596b, the same as in that of
 3701c97 (signoff's sar_bench and sar_flow benches; `make sar` and `make flow` run them alone). No analog corner bears on them.
 
 | Parameter | Conditions | Figure | Unit |
@@ -268,19 +270,19 @@ with the worst over the corners, ff_hot at 1.62 V included, after the slash.
 | Dropout (mV) | 620 by the input range | 80 / 90 | 100 |
 | Maximum load (mA) | 10 | 10 | 200 |
 | Load capacitance (pF) | 100 to 500 | 0 to 500 | |
-| Undershoot, full load step (mV) | 61.0 / 78.1 at 500 pF, 93.0 / 114.7 at 100 pF | 51 / 65 | |
-| Overshoot, full load step (mV) | 87.5 / 123.5 at 500 pF, 107.1 / 147.8 at 100 pF | 64 / 69 | |
+| Undershoot, full load step (mV) | 62.2 / 80.1 at 500 pF, 95.2 / 116.9 at 100 pF | 51 / 65 | |
+| Overshoot, full load step (mV) | 73.2 / 92.5 at 500 pF, 78.9 / 112.9 at 100 pF | 64 / 69 | |
 | Load step edge (ns) | 100 | 100 | |
-| Quiescent current (uA) | 51.3, 52.6 with the logic | 18 | 5.18 to 5.8 |
-| Load regulation (mV/mA) | 0.0017 / 0.0032 | 0.15 / 0.16 | 0.11 |
-| Line regulation (mV/V) | 0.02 | 3.6 / 6.9 | 0.056 |
+| Quiescent current (uA) | 55.0, 56.3 with the logic | 18 | 5.18 to 5.8 |
+| Load regulation (mV/mA) | 0.0018 / 0.0040 | 0.15 / 0.16 | 0.11 |
+| Line regulation (mV/V) | 0.023 / 0.039 | 3.6 / 6.9 | 0.056 |
 | PSR at full load (dB) | 46.5 / 46.3 at 1 kHz | 46 / 38 | 66 at 1 kHz |
-| Phase margin (deg) | 60.8 / 46.7 | 75 smallest (text) | 61.9 at full load (text) |
-| FOM = C_L ΔV I_Q / I_max² (ps) | 22.4 / 31.7 at 500 pF, 5.5 / 7.6 at 100 pF | 0.058 | not computable |
+| Phase margin (deg) | 61.7 / 47.9 | 75 smallest (text) | 61.9 at full load (text) |
+| FOM = C_L ΔV I_Q / I_max² (ps) | 20.1 / 25.4 at 500 pF, 5.2 / 6.4 at 100 pF | 0.058 | not computable |
 
 The FOM takes the larger of undershoot and overshoot as ΔV, with kalm-rail's quiescent current at tt. The
 native NMOS paper's 0.058 ps is 5 pF x 64 mV x 18 uA / (10 mA)², so its C_L is 5 pF. With 500 pF and the same
-64 mV it would be 5.8 ps, against kalm-rail's 22.4 ps, which pays for a larger quiescent current (51 against
+64 mV it would be 5.8 ps, against kalm-rail's 20.1 ps, which pays for a larger quiescent current (55 against
 18 uA) and a larger excursion. The 110 nm paper gives no load-step excursion, so its FOM cannot be computed.
 kalm-rail's dropout is not a measured limit: the input range stops at 1.62 V, where the pass gate still has
 476 mV of headroom at ss_cold.
@@ -288,23 +290,23 @@ kalm-rail's dropout is not a measured limit: the input range stops at 1.62 V, wh
 ## Known limits
 
 The following rows are open in signoff/pending and are printed unmet by every sign-off run (clean-clone CI run
-of CIHASH):
+of e4f596b):
 
 | Case | Limit | Figure | What it means for you |
 |---|---|---|---|
 | Boost firings on the 0 to 10 mA edge | 1 | 2 at ss_cold, 500 pF | Both firings end before the output recovers, and the undershoot row is met. |
-| Gate pulled down within the 10 to 0 mA edge | 200 mV | 92 to 94 mV at ff_hot | The overshoot row is met at 103.6 mV (112.8 mV at ff_hot, 1.62 V). |
-| First unity-gain crossing of the loop | 150 kHz | 115.9 to 132.9 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
+| Gate pulled down within the 10 to 0 mA edge | 200 mV | 93 mV at ff_hot | The overshoot row is met at 104.0 mV (112.9 mV at ff_hot, 1.62 V). |
+| First unity-gain crossing of the loop | 150 kHz | 115.6 to 132.9 kHz | PSR at 1 kHz is met at 46.3 dB. A higher crossing cost phase margin at ff_hot, 500 pF, no load. |
 | Comparator delay, extracted | 6 ns | 6.11 ns at ff_hot | The drawn comparator alone meets 6 ns (5.93 ns). The undershoot row is met. |
 | Comparator delay and release with wiring | 4 ns | 4.8 to 6.1 ns | The same cause. |
-| Start-up peak with VREF 20 us late | 1050 mV | 1052.4 mV at ff_hot, 500 pF | Bring VREF up with VIN. The overshoot comparator is armed only after calibration. |
+| Start-up peak with VREF 20 us late | 1050 mV | 1052.8 mV at ff_hot, 500 pF | Bring VREF up with VIN. The overshoot comparator is armed only after calibration. |
 | 0 to 10 mA step during calibration | 150 mV | 163 to 294 mV | Hold the core idle until CAL_DONE. |
-| Back within 1 % after a 0 to 10 mA edge | 2 us | 2.3 to 2.5 us at 500 pF, 2.4 us at ff_hot, 100 pF | The boost's one firing over-lifts, and the cut holds the output just under 1.045 V until the loop takes it back. |
-| Back within 1 % after a 10 to 0 mA edge | 2 us | 3.4 to 4.6 us | Below 1.045 V the output comes down on the loop alone. |
-| Gate below its no-load level after a falling edge | 10 mV | up to 24.0 mV at 500 pF, 37.4 mV over a burst | The loop winds the gate down while the output is high. |
-| Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV, one firing an edge | 153.7 mV at ff_hot, 1.62 V (145.0 mV at ff_hot); two firings on one edge at ss_cold | Keep 0.3 us load pulses apart at the low end of the supply. |
-| Supply dip to 1.2 V for 5 us | 150 mV, no firing after recovery | 160.0 to 191.8 mV at 10 mA as the supply returns; one boost firing after recovery | The gate follows the supply at high frequency and the cut holds it back only in part. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
-| Model against transistors, overshoot | 20 % | 25.3 % at ss_cold | The model's overshoot comparator takes its tt figures. |
+| Back within 1 % after a 0 to 10 mA edge | 2 us | 2.5 to 2.6 us at 500 pF, 2.5 us at ff_hot, 100 pF | The boost's one firing over-lifts, and the cut holds the output just under 1.045 V until the loop takes it back. |
+| Back within 1 % after a 10 to 0 mA edge | 2 us | 3.4 to 4.7 us | Below 1.045 V the output comes down on the loop alone. |
+| Gate below its no-load level after a falling edge | 10 mV | up to 23.2 mV at 500 pF, 39.8 mV over a burst | The loop winds the gate down while the output is high. |
+| Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV, one firing an edge | 154.8 mV at ff_hot, 1.62 V (144.9 mV at ff_hot); four firings on one edge at ss_cold | Keep 0.3 us load pulses apart at the low end of the supply. |
+| Supply dip to 1.2 V for 5 us | 150 mV, no firing after recovery | 161.8 to 192.6 mV at 10 mA as the supply returns; one boost firing after recovery | The gate follows the supply at high frequency and the cut holds it back only in part. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
+| Model against transistors, overshoot | 20 % | 25.2 % at ss_cold | The model's overshoot comparator takes its tt figures. |
 | Boost conduction after recovery over the model's record | 0 ns | 6.4 ns at ff_hot, 25.8 ns at ff_hot, 1.62 V | The transistor load steps and bursts meet 0 ns at every corner. |
 | Overshoot comparator threshold over mismatch | 1030 to 1060 mV | 1026.8 to 1064.4 mV, 10 of 60 samples outside | The overshoot path fires 15 mV early or late in a few parts; its cut is small. |
 | Overshoot comparator delay, extracted | 10 ns, release 15 ns | 11.8 to 13.3 ns; at ss_cold no firing on a fast ramp that turns 40 mV above the threshold | The path acts on overshoots that last more than about 15 ns. |
@@ -315,7 +317,7 @@ at three more crossings, the comparator delay reached 6.06 to 6.41 ns at four, a
 fell to 90.7 kHz at the hot and high-resistance crossings. They have not been run on this circuit.
 
 Two stretch goals are missed: PSR at 1 MHz is 9.4 to 11.2 dB against 20 dB, and the undershoot reaches
-109.0 mV (114.1 mV at 1.62 V) against 100 mV.
+110.0 mV (116.9 mV at 1.62 V) against 100 mV.
 
 Other limits that no row binds:
 
@@ -355,5 +357,5 @@ Other limits that no row binds:
     make record                                   # the model's 10^5-edge record at each corner (doc/record.md)
 
 RUN is a signoff folder holding spec/BENCH/RUN, by default build/signoff/kalm_rail (the curves here were made
-from the clean-clone CI run of 0282257). The line_step bench has no row, so `signoff run` does not run it: run
-it with `signoff sim` as above.
+from the clean-clone CI run of 0282257, before the overshoot comparator and its cut). `signoff run` runs
+line_step with 1 us edges for the supply rows; the curve's 10 us edges need `signoff sim` as above.
