@@ -149,7 +149,7 @@ finding whose figure misses is listed in signoff/pending.
      - high
      - In part: the overshoot comparator fires a 3.6 uA cut on the gate (CCN sourced at 0.9 of it) and a 170 uA sink on VOUT, so each lift is taken back. The bucket boost stays; the second revision's tapered boost and floored cut were built and set aside (design notes)
      - load_step bursts: cr7_burst_peak, cr7_burst_dip, cr7_burst_boost_firings, cr7_burst_late_firings, cr7_small_burst_*, cr7_burst_*_low_supply; the model's record: model_record_overshoot
-     - 0 -> 10 mA burst into 100 pF: peak 85.9-144.9 mV (met; 107.0-204.9 mV before the cut), 154.8 mV at ff_hot 1.62 V (listed); dip 81.8-117.5 mV, no firing after recovery (met); four firings on one edge at ss_cold (listed). 0 -> 1 mA burst into 500 pF 52.7-104.5 mV (met). The model's record 80.1-149.9 mV (met; 204.3 mV before)
+     - 0 -> 10 mA burst into 100 pF: peak 85.9-144.9 mV (met; 107.0-204.9 mV before the cut), 154.8 mV at ff_hot 1.62 V (listed); dip 81.8-117.5 mV, no firing after recovery on the 5-6 edges of 40 that recover before the next (met); four firings on one edge at ss_cold (listed). 0 -> 1 mA burst into 500 pF 52.7-104.5 mV (met). The model's record 80.1-149.9 mV (met; 204.3 mV before)
    * - CR8
      - A supply dip to 1.2 V after calibration fires the boost and puts up to 1.25 V on the core, then fires it again after recovery
      - high

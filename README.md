@@ -115,6 +115,10 @@ the same run, "1.62 V" is ff_hot at the low end of the supply):
 | Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 10.1 % | 25.2 %, ss_cold; 1.8 % at 1.62 V | missed at ss_cold, listed |
 | Overshoot comparator supply current, with its divider (iq bench) | at most 6 uA (the architecture's budget) | 3.74 uA | binds at typical | met |
 
+In the bursts the output comes back into 1 % before the next edge on only 5 or 6 of the 40 edges at 10 mA and
+on 12 to 20 at 1 mA (load_step's burst_unrecovered_edges, 34-35 and 20-28 in the same run), so the count of
+firings after recovery covers those edges alone; the recovery rows above say why.
+
 The overshoot comparator alone, drawn and extracted (`signoff run signoff/overshoot.toml`, the same CI run):
 
 | Row | Limit | Typical | Worst | Status |
