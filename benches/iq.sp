@@ -56,7 +56,7 @@ xd2 VINB 0 NB2 T4 T3 T2 T1 T0 IA2 IB2B trim_dac
 cc2 COMPN2 0 30f
 
 * overshoot comparator copy on its own supply, its divider on a 1.000 V source, for its share
-* The cut and its output sink are switched off at rest and draw nothing.
+* The cut and its output sink are switched off at rest and draw only leakage.
 vso vso 0 {vdd}
 rso vso VINO 0.5
 vsn2 SNS2 0 1.0

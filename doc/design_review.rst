@@ -147,7 +147,7 @@ finding whose figure misses is listed in signoff/pending.
    * - CR7
      - Repeated 0 -> 10 mA pulses 300 ns to 1 us apart pile up the boost's lifts: the output peaks far above row 2 (ff, 1.62 V, 105 C)
      - high
-     - In part: the overshoot comparator fires a 3.6 uA cut on the gate (CCN sourced at 0.9 of it) and a 170 uA sink on VOUT, so each lift is taken back. The bucket boost stays; the second revision's tapered boost and floored cut were built and set aside (design notes)
+     - In part: the overshoot comparator fires a 3.4-3.8 uA cut on the gate (CCN sourced at 0.6-0.7 of it) and a 150-180 uA sink on VOUT, so each lift is taken back. The bucket boost stays; the second revision's tapered boost and floored cut were built and set aside (design notes)
      - load_step bursts: cr7_burst_peak, cr7_burst_dip, cr7_burst_boost_firings, cr7_burst_late_firings, cr7_small_burst_*, cr7_burst_*_low_supply; the model's record: model_record_overshoot
      - 0 -> 10 mA burst into 100 pF: peak 85.9-144.9 mV (met; 107.0-204.9 mV before the cut), 154.8 mV at ff_hot 1.62 V (listed); dip 81.8-117.5 mV, no firing after recovery on the 5-6 edges of 40 that recover before the next (met); four firings on one edge at ss_cold (listed). 0 -> 1 mA burst into 500 pF 52.7-104.5 mV (met). The model's record 80.1-149.9 mV (met; 204.3 mV before)
    * - CR8
@@ -177,7 +177,7 @@ finding whose figure misses is listed in signoff/pending.
    * - FR1
      - A cut that conducts while the output is high drives the gate to VSS and the boost then fires
      - high
-     - The cut is 3.6 uA and lets go at V_OS, so over one comparator release it moves the gate 6 mV; its VOUT sink is 160-180 uA, off at rest. The floor at the no-load level is not built (listed as cut_floor)
+     - The cut is 3.6 uA and lets go at V_OS, so over one comparator release it moves the gate 6 mV; its VOUT sink is 150-180 uA, off at rest. The floor at the no-load level is not built (listed as cut_floor)
      - load_step and line_step firings of the boost on both edges; r2_boost_release
      - No firing on the falling edge (dr1_boost_firings_dn 0) and no boost conduction after recovery at any corner (met)
    * - FR2

@@ -81,7 +81,7 @@ module kalm_rail(VIN, VSS, VREF, VOUT, GATE, OUT1, CCN, IBST);
     parameter real w_os = 2e-3;          // input range of its tanh
     parameter real tau_os = 8e-9;        // lag that gives its 12-15 ns from threshold to OS
     parameter real i_cut = 3.6e-6;       // gate sink while OS
-    parameter real k_cut = 0.9;          // share of the cut sourced into CCN
+    parameter real k_cut = 0.63;         // share of the cut sourced into CCN
     parameter real i_osink = 170e-6;     // VOUT sink while OS
 
     real ut, vg, vs, vd, vp, i_pass, i_cs, i_ota, dv, i_diode, fire, i_lim, i_b, vov, cut;

@@ -554,7 +554,8 @@ behavioural overshoot comparator (a tanh at 14/13 of TAP through 8 ns), later on
 ## The overshoot comparator path in the regulator
 
 The overshoot comparator, armed with the boost (BOOST_EN), fires a plain cut (ip/cut.sp): three NB units
-(about 3.6 uA) sink the gate, 2.7 PB units source CCN beside them, and a sink of 160-180 uA pulls VOUT.
+(3.4-3.8 uA) sink the gate, 2.7 PB units (2.1-2.4 uA) source CCN beside them, and a sink of 150-180 uA
+pulls VOUT.
 There is no floor, the bucket boost, the detector and the OVH sink are as they were, and the tapered boost
 of the second revision is not in. The entries below are the steps that set those sizes.
 
@@ -564,11 +565,11 @@ of the second revision is not in. The entries below are the steps that set those
   118.5 mV at 100 and 500 pF, dip 380.4 mV, 0 -> 10 mA burst 157.0 mV at tt.
 - No CCN share, ten units, sink W = 50: the runs at 100 pF and in the burst crawled, the cut and the stage
   taking turns on the gate.
-- Ten units, CCN at 0.9, sink W = 50 (80-90 uA): overshoot 100.2 and 68.5 mV, dip 105.0 mV with no
+- Ten units, CCN sized at 0.9, sink W = 50 (80-90 uA): overshoot 100.2 and 68.5 mV, dip 105.0 mV with no
   firing after it, burst 100.4 mV; the gate 62 mV below its no-load level at ss_cold, 100 pF. Sink W = 20:
   entry after the falling edge 146-273 ns, but the gate 36-127 mV below its level and 13 firings after
   recovery in the burst. Five units, sink W = 100: entry after the rising edge 2.2 us at 100 pF.
-- Ten units, CCN at 0.9, sink W = 100 (160-180 uA, the architecture's 125 uA at least): overshoot 88.5
+- Ten units, CCN sized at 0.9, sink W = 100 (150-180 uA, the architecture's 125 uA at least): overshoot 88.5
   and 66.9 mV, dip 105.0 mV, burst 80.6-99.4 mV.
 
 ### Ten units rang with the boost once the comparator was drawn
@@ -588,6 +589,13 @@ of the second revision is not in. The entries below are the steps that set those
 - Also seen: with ten units the cut moved the boost's sense node, and the bench read 2.7-4.6 uA through
   the sense resistor (1 % of the peak is 2.7 uA) as firings on the falling edge while COMP_N stayed high.
   With three units no such count was seen.
+
+### The cut's CCN share is 0.6-0.7, not the 0.9 it was sized for
+- Seen: an operating point of the cut alone (gate at 0.95 V, CCN at 1.1 V, VOUT at 1.0 V): gate sink 3.38-
+  3.76 uA, CCN source 2.12-2.37 uA, VOUT sink 153-177 uA over the three corners.
+- Cause: the sizing counted units. The NB sink gives 1.2 uA a unit with its drain near 1 V, the PB copy 0.84
+  uA a unit with its drain at CCN. Every run in this section, quick decks and CI alike, ran at this share.
+- Fix: the comments and the model (k_cut) now carry the share as built. A share of 0.9 has not been run.
 
 ### The output sat 0.9 mV low at ff_hot with the cut
 - Seen: signoff run of the regulator with the cut: main_vout 998.77-998.81 mV at ff_hot (999.71-999.74 mV
