@@ -149,7 +149,7 @@ finding whose figure misses is listed in signoff/pending.
      - high
      - In part: the overshoot comparator fires a 3.4-3.8 uA cut on the gate (CCN sourced at 0.6-0.7 of it) and a 150-180 uA sink on VOUT, so each lift is taken back. The bucket boost stays; the second revision's tapered boost and floored cut were built and set aside (design notes)
      - load_step bursts: cr7_burst_peak, cr7_burst_dip, cr7_burst_boost_firings, cr7_burst_late_firings, cr7_small_burst_*, cr7_burst_*_low_supply; the model's record: model_record_overshoot
-     - 0 -> 10 mA burst into 100 pF: peak 85.9-144.9 mV (met; 107.0-204.9 mV before the cut), 154.8 mV at ff_hot 1.62 V (listed); dip 81.8-117.5 mV, no firing after recovery on the 5-6 edges of 40 that recover before the next (met); four firings on one edge at ss_cold (listed). 0 -> 1 mA burst into 500 pF 52.7-104.5 mV (met). The model's record 80.1-149.9 mV (met; 204.3 mV before)
+     - 0 -> 10 mA burst into 100 pF: peak 85.9-144.9 mV (met; 107.0-204.9 mV before the cut), 154.8 mV at ff_hot 1.62 V (listed); dip 81.8-117.5 mV, no firing after recovery on the 5-6 edges of 40 that recover before the next (met); four firings on one edge at ss_cold (listed). 0 -> 1 mA burst into 500 pF 52.7-104.5 mV (met). The model's record 77.0-146.6 mV (met; 204.3 mV before)
    * - CR8
      - A supply dip to 1.2 V after calibration fires the boost and puts up to 1.25 V on the core, then fires it again after recovery
      - high
@@ -161,7 +161,7 @@ finding whose figure misses is listed in signoff/pending.
      - medium
      - load_step runs bursts; the model carries the overshoot comparator and the cut, and its bench compares the 10 -> 0 mA edge's overshoot with the transistors' as well as the undershoot
      - model: cr9_model_overshoot, cr9_model_overshoot_low_supply, model_agreement_low_supply
-     - Overshoot agreement 5.67 % at ff_hot, 10.13 % at tt, 1.79 % at ff_hot 1.62 V (met), 25.21 % at ss_cold (listed: the model's comparator takes the tt figures); undershoot agreement 2.87-12.75 %, 6.01 % at ff_hot 1.62 V (met)
+     - Overshoot agreement 12.42 % at ff_hot, 15.56 % at tt, 9.13 % at ff_hot 1.62 V (met), 27.12 % at ss_cold (listed: the model's comparator takes the tt figures); undershoot agreement 2.87-12.75 %, 6.01 % at ff_hot 1.62 V (met)
    * - CR10
      - Row 2 has 2.2 mV of margin at ff, 1.62 V, 100 pF
      - medium
@@ -205,8 +205,8 @@ finding whose figure misses is listed in signoff/pending.
      - signoff/overshoot.toml: os_threshold (20 samples at each corner), os_hysteresis
      - 1044.2-1045.7 mV at the corners; 1026.8-1064.4 mV over the samples, 10 of 60 outside (listed); hysteresis 1.88-4.23 mV (met)
 
-Figures from the clean-clone `.ci/run` on commit e4f596b (2026-12-26): `signoff run signoff/kalm_rail.toml`,
-SIGNOFF OPEN in 1584 s, `signoff run signoff/overshoot.toml`, SIGNOFF OPEN in 22 s, and `signoff run
-signoff/undershoot.toml` (comp_trigger_delay among its rows), SIGNOFF PASS in 46 s. The 200-sample mismatch
+Figures from the clean-clone `.ci/run` on commit d29469b (2026-12-26): `signoff run signoff/kalm_rail.toml`,
+SIGNOFF OPEN in 1683 s, `signoff run signoff/overshoot.toml`, SIGNOFF OPEN in 26 s, and `signoff run
+signoff/undershoot.toml` (comp_trigger_delay among its rows), SIGNOFF PASS in 48 s. The 200-sample mismatch
 figures are from `make mc` (doc/mismatch.md names its runs); the crossings are in doc/crossings.md, run on
 0bc2f5e, before the compact comparator layout and the overshoot comparator path.

@@ -55,7 +55,8 @@ VREF─┤- ea_ota│OUT1─┤ ea_cs   ├GATE─┤  boost    ├─ GATE ─�
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit e4f596b (2026-12-26; exit 0 in 1702 s, pytest 70 passed, SIGNOFF OPEN, OPEN and PASS). Every bench
+Figures from the clean-clone run of `.ci/run` on commit d29469b (2026-12-26; exit 0 in 1810 s, pytest 70 passed, SIGNOFF OPEN, OPEN and PASS). Its
+transistor figures equal those of the run of e4f596b, the same circuit; only the model's figures differ. Every bench
 simulated pass_array, trim_dac, boost, comparator and os_comparator as extracted by Magic from their layouts
 (the run folders' cells.spice) and the other six blocks, the cut among them, as schematics with estimated
 wire loads, although signoff's table labels every figure "schematic". "Typical" is tt, 1.80 V, 27 C;
@@ -112,7 +113,7 @@ the same run, "1.62 V" is ff_hot at the low end of the supply):
 | Supply dip to 1.2 V for 5 us, 1 and 10 mA: output against 1.000 V | at most 150 mV | 117.6 / 161.8 mV | 192.6 mV, ff_hot 10 mA; 67.0 mV from 1.62 V | missed, listed |
 | Same dip: boost firings after recovery | 0 | 0 / 1 | 1 at tt and ff_hot | missed, listed |
 | Supply 1.62 -> 1.98 -> 1.62 V in 1 us at 10 mA: output against 1.000 V, firings after recovery | at most 150 mV, 0 | 88.2 mV, 0 | 96.9 mV, ff_hot, 0 | met |
-| Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 10.1 % | 25.2 %, ss_cold; 1.8 % at 1.62 V | missed at ss_cold, listed |
+| Model against transistors, overshoot of the 10 -> 0 mA edge | at most 20 % | 15.6 % | 27.1 %, ss_cold; 9.1 % at 1.62 V | missed at ss_cold, listed |
 | Overshoot comparator supply current, with its divider (iq bench) | at most 6 uA (the architecture's budget) | 3.74 uA | binds at typical | met |
 
 In the bursts the output comes back into 1 % before the next edge on only 5 or 6 of the 40 edges at 10 mA and
@@ -163,10 +164,10 @@ figures at tt and are not fitted at each corner.
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot, 1.62 V | Status |
 |---|---|---|---|---|---|---|
 | Model against transistors, undershoot of the 0 -> 10 mA step | at most 20 % | 2.87 % | 7.84 % | 12.75 % | 6.01 % | met |
-| Model against transistors, overshoot of the 10 -> 0 mA step | at most 20 % | 10.13 % | 25.21 % | 5.67 % | 1.79 % | missed at ss_cold, listed |
-| 2 on the model: worst undershoot over the record | at most 150 mV | 105.28 mV | 87.57 mV | 120.41 mV | 132.86 mV | met |
-| 2 on the model: worst overshoot over the record | at most 150 mV | 110.22 mV | 80.10 mV | 149.92 mV | 148.28 mV | met |
-| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 6.45 ns | 25.78 ns | missed, listed |
+| Model against transistors, overshoot of the 10 -> 0 mA step | at most 20 % | 15.56 % | 27.12 % | 12.42 % | 9.13 % | missed at ss_cold, listed |
+| 2 on the model: worst undershoot over the record | at most 150 mV | 100.83 mV | 84.68 mV | 121.14 mV | 130.27 mV | met |
+| 2 on the model: worst overshoot over the record | at most 150 mV | 107.26 mV | 76.97 mV | 146.56 mV | 145.20 mV | met |
+| 2 on the model: boost conduction after recovery, summed | 0 ns | 0 | 0 | 18.81 ns | 23.86 ns | missed, listed |
 
 Before the overshoot comparator and its cut the record's overshoot reached 166.1 mV at tt and 204.3 mV at
 ff_hot (signoff run of 2026-12-26 on the circuit of b937192 with the compact comparator). `make record` runs
@@ -237,8 +238,8 @@ and mismatch samples, checks the drawn blocks, and holds each figure to the spec
 its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means every failure is on the pending list,
 `signoff/pending`, which CI prints.
 
-| configuration | what it signs off | wall time, clean-clone run of e4f596b on 8 cores (1702 s, 28.4 minutes in all), verdict |
+| configuration | what it signs off | wall time, clean-clone run of d29469b on 8 cores (1810 s, 30.2 minutes in all, just over the 30 minutes aimed at; e4f596b's run took 1702 s), verdict |
 |---|---|---|
-| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification and the project's rows, the logic fault and two circuit faults | 1584 s (1388 s the rows, 195 s the faults), SIGNOFF OPEN |
-| signoff/overshoot.toml (kind analog) | the overshoot comparator alone: DRC, LVS, extraction, its threshold over 20 samples a corner, hysteresis, delay, release and current | 22 s, SIGNOFF OPEN |
-| signoff/undershoot.toml (kind analog) | the four drawn blocks of the undershoot path alone: DRC, LVS, extraction, one row each, the layout fault | 46 s, SIGNOFF PASS |
+| signoff/kalm_rail.toml (kind models) | the whole regulator, its trim logic and its model, every row of the specification and the project's rows, the logic fault and two circuit faults | 1683 s (1479 s the rows, 204 s the faults), SIGNOFF OPEN |
+| signoff/overshoot.toml (kind analog) | the overshoot comparator alone: DRC, LVS, extraction, its threshold over 20 samples a corner, hysteresis, delay, release and current | 26 s, SIGNOFF OPEN |
+| signoff/undershoot.toml (kind analog) | the four drawn blocks of the undershoot path alone: DRC, LVS, extraction, one row each, the layout fault | 48 s, SIGNOFF PASS |

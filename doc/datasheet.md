@@ -82,7 +82,7 @@ load steps see no boost and the supply current stays at its calibrating level (s
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit e4f596b (`signoff run signoff/kalm_rail.toml`), except
+The figures come from the clean-clone CI run of commit d29469b (`signoff run signoff/kalm_rail.toml`), except
 where a row names another run. Typical is tt,
 1.80 V, 27 C. Min and max are taken over the three locked corners, tt, ss_cold (slow, 1.62 V, -40 C) and ff_hot (fast, 1.98 V, 105 C), the loads and capacitances that each
 row names, and the mismatch samples where it says so. Where a row spans several loads, its typical is the
@@ -152,11 +152,11 @@ model/kalm_rail.va is a continuous-time Verilog-A model of the regulator (OpenVA
 from short runs of the blocks, the drawn ones extracted; its overshoot comparator and cut take the drawn
 comparator's figures at tt. Against the transistors, its undershoot on the 0 to 10 mA step differs by 2.9 %
 at tt, 7.8 % at ss_cold, 12.8 % at ff_hot and 6.0 % at ff_hot, 1.62 V, and its overshoot on the 10 to 0 mA
-step by 10.1 %, 25.2 %, 5.7 % and 1.8 %. Over a random record of 2000 load edges at each of 100 and 500 pF
-(dwell 100 ns to 20 us, bursts included), it undershoots at most 120.4 mV (132.9 mV at ff_hot, 1.62 V) and
-overshoots at most 149.9 mV at ff_hot (110.2 mV at tt, 80.1 mV at ss_cold, 148.3 mV at ff_hot, 1.62 V). At
-ff_hot the boost conducts 6.4 ns in all after the output has recovered (25.8 ns at 1.62 V). These figures come
-from the clean-clone CI run of e4f596b.
+step by 15.6 %, 27.1 %, 12.4 % and 9.1 %. Over a random record of 2000 load edges at each of 100 and 500 pF
+(dwell 100 ns to 20 us, bursts included), it undershoots at most 121.1 mV (130.3 mV at ff_hot, 1.62 V) and
+overshoots at most 146.6 mV at ff_hot (107.3 mV at tt, 77.0 mV at ss_cold, 145.2 mV at ff_hot, 1.62 V). At
+ff_hot the boost conducts 18.8 ns in all after the output has recovered (23.9 ns at 1.62 V). These figures come
+from the clean-clone CI run of d29469b.
 
 The long record, 10^5 edges at each corner in runs of 2000 (`make record`, doc/record.md, on 8debc8a, model
 only), was run before the overshoot comparator and its cut: undershoot at most 128.5 mV (132.9 mV at ff_hot, 1.62 V), overshoot 166.9 mV
@@ -165,7 +165,7 @@ at tt, 107.6 mV at ss_cold and 226.5 mV at ff_hot, and boost conduction after re
 
 ### Line transient and noise
 
-The 1 us supply edges come from the clean-clone CI run of e4f596b at tt (line_step, which now runs at every
+The 1 us supply edges come from the clean-clone CI run of d29469b at tt (line_step, which now runs at every
 corner for the supply rows). The 10 us edges and the noise were run outside CI, at tt only, on the circuit of
 commit 0282257, before the overshoot comparator and its cut.
 
@@ -186,7 +186,7 @@ reference and bias sources noiseless apart from their source resistances.
 
 ### Trim logic
 
-These figures come from the logic's own benches in the clean-clone CI run of e4f596b, the same as in that of
+These figures come from the logic's own benches in the clean-clone CI run of d29469b, the same as in that of
 3701c97 (signoff's sar_bench and sar_flow benches; `make sar` and `make flow` run them alone). No analog corner bears on them.
 
 | Parameter | Conditions | Figure | Unit |
@@ -290,7 +290,7 @@ kalm-rail's dropout is not a measured limit: the input range stops at 1.62 V, wh
 ## Known limits
 
 The following rows are open in signoff/pending and are printed unmet by every sign-off run (clean-clone CI run
-of e4f596b):
+of d29469b):
 
 | Case | Limit | Figure | What it means for you |
 |---|---|---|---|
@@ -306,8 +306,8 @@ of e4f596b):
 | Gate below its no-load level after a falling edge | 10 mV | up to 23.2 mV at 500 pF, 39.8 mV over a burst | The loop winds the gate down while the output is high. |
 | Burst of 0 to 10 mA pulses of 0.3, 1 and 2.5 us, 100 pF | 150 mV, one firing an edge | 154.8 mV at ff_hot, 1.62 V (144.9 mV at ff_hot); four firings on one edge at ss_cold | Keep 0.3 us load pulses apart at the low end of the supply. |
 | Supply dip to 1.2 V for 5 us | 150 mV, no firing after recovery | 161.8 to 192.6 mV at 10 mA as the supply returns; one boost firing after recovery | The gate follows the supply at high frequency and the cut holds it back only in part. Keep VIN above 1.62 V, or hold the core idle until the output is back. |
-| Model against transistors, overshoot | 20 % | 25.2 % at ss_cold | The model's overshoot comparator takes its tt figures. |
-| Boost conduction after recovery over the model's record | 0 ns | 6.4 ns at ff_hot, 25.8 ns at ff_hot, 1.62 V | The transistor load steps and bursts meet 0 ns at every corner. |
+| Model against transistors, overshoot | 20 % | 27.1 % at ss_cold | The model's overshoot comparator takes its tt figures. |
+| Boost conduction after recovery over the model's record | 0 ns | 18.8 ns at ff_hot, 23.9 ns at ff_hot, 1.62 V | The transistor load steps and bursts meet 0 ns at every corner. |
 | Overshoot comparator threshold over mismatch | 1030 to 1060 mV | 1026.8 to 1064.4 mV, 10 of 60 samples outside | The overshoot path fires 15 mV early or late in a few parts; its cut is small. |
 | Overshoot comparator delay, extracted | 10 ns, release 15 ns | 11.8 to 13.3 ns; at ss_cold no firing on a fast ramp that turns 40 mV above the threshold | The path acts on overshoots that last more than about 15 ns. |
 
