@@ -85,7 +85,7 @@ wire loads, although signoff's table labels every figure "schematic". "Typical" 
 | Comparator threshold to COMP_N, drawn comparator alone with the boost's switch | at most 6 ns | | 5.93 ns, ff_hot (signoff/undershoot.toml) | met |
 | Comparator threshold to COMP_N and release, with wiring (CR1) | at most 4 ns | 5.82 / 4.93 ns | 6.11 / 5.54 ns | missed, listed |
 | Comparator supply current at rest | at most 14 uA | 13.24 uA | binds at typical | met |
-| Start-up peak, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1010.7-1017.4 mV | 1029.0 mV, ff_hot 500 pF | met |
+| Start-up peak, 10 us ramp, 0 / 10 mA, 100 / 500 pF | at most 1050 mV | 1010.7-1017.4 mV | 1029.0 mV, ff_hot 500 pF | met |
 | Start-up peak with VREF 20 us late | at most 1050 mV | 1041.7 mV | 1052.8 mV, ff_hot | missed, listed |
 | Peak after CAL_DONE, 6 samples | at most 1010 mV | 998.8-1002.2 mV | 1002.2 mV | met |
 | Boost firings on the 0 -> 10 mA edge | at most 1 | 1 | 2, ss_cold 500 pF | missed, listed |

@@ -49,6 +49,7 @@ The regulator and the logic are joined by inner nets that you do not connect.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Input voltage VIN | 1.62 | 1.80 | 1.98 | V |
+| Supply ramp time from 0 V | 10 | | | us |
 | Junction temperature | -40 | 27 | 105 | C |
 | Load current | 0 | | 10 | mA |
 | Load capacitance on VOUT | 100 | | 500 | pF |
@@ -63,9 +64,11 @@ it, as the benches drive them.
 ## Starting up
 
 Ramp VIN, VREF and IBIAS together and hold RST_N low until they have settled. The benches ramp the supply in
-10 us and release RST_N at 12 us. While the bias comes up, the error amplifier holds the pass gate low, so the
-output rises at the loop's own pace instead of following the supply. It settles within 1 % about 15 us after
-the ramp starts.
+10 us and release RST_N at 12 us. With this ramp, the error amplifier holds the pass gate low while the
+bias comes up, so the output rises at the loop's own pace instead of following the supply, and it
+settles within 1 % about 15 us after the ramp starts. A ramp of a few hundred nanoseconds fails this: the gate
+is carried up with VIN before the hold acts, and the output follows the supply far above the start-up peak
+given below before the loop brings it back.
 
 When RST_N rises, the trim logic waits 16 clock cycles and then sets the five trim bits from the MSB down,
 with both comparator inputs on the 970 mV tap. Each bit takes four cycles. After the last bit the comparator's
@@ -129,7 +132,7 @@ this table comes from the behavioural model, whose own figures follow under Mode
 | Start-up, ramp start to output within 1 % | 10 us ramp, 0 and 10 mA, 100 pF | 12.8 | 15.0 to 15.4 | 16.2 | us | S |
 | | 500 pF, no load | 16.1 | 16.1 | 20.2 | us | S |
 | Start-up, ramp start to CAL_DONE | RST_N at 12 us, CLK 1 MHz | 49.5 | 49.5 | 49.5 | us | logic |
-| Peak output during start-up | 0 and 10 mA, 100 and 500 pF | 1006.5 | 1010.7 to 1017.4 | 1029.0 | mV | S |
+| Peak output during start-up | 10 us ramp, 0 and 10 mA, 100 and 500 pF | 1006.5 | 1010.7 to 1017.4 | 1029.0 | mV | S |
 | Peak output after CAL_DONE | tt, 6 mismatch samples | 998.8 | | 1002.2 | mV | X |
 | Comparator trip point after calibration | 20 mismatch samples a corner | 967.8 | 970.5 (mean) | 974.4 | mV | X+S |
 | | 200 samples a corner (doc/mismatch.md) | 967.6 | 969.7 (mean) | 974.6 | mV | X+S |
