@@ -68,7 +68,7 @@ Ramp VIN, VREF and IBIAS together and hold RST_N low until they have settled. Th
 bias comes up, so the output rises at the loop's own pace instead of following the supply, and it
 settles within 1 % about 15 us after the ramp starts. A ramp of a few hundred nanoseconds fails this: the gate
 is carried up with VIN before the hold acts, and the output follows the supply far above the start-up peak
-given below before the loop brings it back.
+given below, before the loop brings it back.
 
 When RST_N rises, the trim logic waits 16 clock cycles and then sets the five trim bits from the MSB down,
 with both comparator inputs on the 970 mV tap. Each bit takes four cycles. After the last bit the comparator's
